@@ -1,0 +1,157 @@
+==========================================
+dac_array: 6-bit common-centroid DAC array
+==========================================
+
+1. Design
+=========
+
+``dac_array`` is the tail current DAC of the CM adjust stage. It holds 121
+identical PMOS unit cells on an 11 x 11 grid: a 9 x 9 core of 71 active units
+and 10 core dummies, inside one ring of 40 dummy units. Bit k switches 2^k
+units onto OUT; 8 more units (Ib1) are always on. The LSB sits on the centre
+site and every other group is made of point-symmetric pairs, so that every
+group has its centroid on the centre site by construction.
+
+Each unit is a current source and a series switch, both sg13_lv_pmos. The
+sizes below come from design/dac.toml. They are set by hand in this release
+and are replaced by the table-based sizing that comes with the gm/ID tables.
+
+.. table:: Unit devices
+
+   ==============  ======  ======  ========  ==========================
+   Device          W (um)  L (um)  Fingers   Terminals
+   ==============  ======  ======  ========  ==========================
+   Current source  2.0     2.0     2         D = MID, G = VB, S = B = VDD
+   Switch          0.5     0.13    1         D = OUT, G = SWNk, S = MID
+   ==============  ======  ======  ========  ==========================
+
+The switch gates are active low. A unit of bit k has its switch gate on
+SWNk; an Ib1 unit has it on VSS. Dummies have every terminal on VDD. The
+array ports are listed in the following table.
+
+.. table:: Ports
+
+   ===========  =========  ======================================================
+   Port         Direction  Function
+   ===========  =========  ======================================================
+   VDD          supply     sources, n-well and well ties (n-well tie ring, Metal1)
+   VSS          supply     substrate ring (Metal1) and the Ib1 switch gates
+   VB           input      gate of every current source (Metal3 bus)
+   SWN0..SWN5   input      switch gates of bits 0 to 5, low = on (Metal3 buses)
+   OUT          output     sum of the switched currents (Metal2 bar)
+   ===========  =========  ======================================================
+
+2. Placement
+============
+
+``horim place`` prints the array, top row first (``..`` is a dummy, ``on`` an
+Ib1 unit). The core dummies take the five outermost pairs. The active pairs
+are dealt from the centre outwards, each to the group with the smallest share
+of its pairs placed so far, so that every group spreads over every radius.
+
+::
+
+   .. .. .. .. .. .. .. .. .. .. ..
+   .. .. .. b5 b2 b5 b5 on .. .. ..
+   .. .. b5 b5 b5 on b4 b4 b4 b5 ..
+   .. b4 b3 b5 b2 b5 b5 b4 b5 b3 ..
+   .. b5 b1 b5 b3 b4 b5 b4 b5 b4 ..
+   .. on b3 on b5 b0 b5 on b3 on ..
+   .. b4 b5 b4 b5 b4 b3 b5 b1 b5 ..
+   .. b3 b5 b4 b5 b5 b2 b5 b3 b4 ..
+   .. b5 b4 b4 b4 on b5 b5 b5 .. ..
+   .. .. .. on b5 b5 b2 b5 .. .. ..
+   .. .. .. .. .. .. .. .. .. .. ..
+
+3. Layout
+=========
+
+The unit cell is drawn by cells/dac_unit.py from the kit's SG13_dev ``pmos``
+PCell. It is 8.37 um wide and 7.21 um high. The devices sit in the lower part
+of the cell; nine horizontal Metal2 tracks run above them and abut from cell
+to cell. The tracks and their heights in the cell are given below.
+
+.. table:: Unit-cell tracks
+
+   =====  ========  ====================================================
+   Track  y (um)    Use
+   =====  ========  ====================================================
+   VDD    2.36      sources, well tie; dummy gates and drains
+   VB     2.91      current-source gates
+   VSS    3.46      switch gates of the Ib1 units
+   SWN0   4.01      switch gates of bit 0, and so on up to
+   SWN5   6.76      switch gates of bit 5
+   =====  ========  ====================================================
+
+The switch gate of every active unit is a Metal1 line under the seven
+selector tracks. The tiler writes one cell per group (``dac_unit_b0`` to
+``dac_unit_b5``, ``dac_unit_on``) that holds the unit and the single Via1 onto
+that group's track, so a group can be found by cell name in the GDS. The
+switch drain rises on a Via2 to a Metal3 column in each core column; the
+columns meet a Metal2 bar above the array.
+
+Every unit has its own n-well tie under the VDD track, because the kit's
+latch-up rule LU.a allows at most 20 um from any p+ diffusion in the n-well
+to a tie, and the array is 92 um wide. The array is then surrounded by an
+n-well tie ring (0.6 um outside the units) and a substrate ring of Activ,
+pSD, Cont and Metal1 (2.4 um outside). Row tracks carry VDD onto the well
+tie ring and VSS onto the substrate ring at both ends, and VB and SWN0 to
+SWN5 to Metal3 buses on the left. The cell measures 103.97 um x 86.41 um
+(``horim tile``), and 9003 um2 by the sign-off figure ``dac_array.area_um2``.
+
+4. Layout checks
+================
+
+``horim check centroid`` reads the array GDS, finds every unit by its group
+cell and fails when any group's centroid lies more than 0.1 um from the
+centre of all units. ``horim check guard-ring`` fails when Activ, pSD and
+Metal1 outside the n-well do not form a closed ring around the units, or
+when any point of the ring lies more than 1 um from a contact on it. Both
+print the group or the place that failed.
+
+On the built array (``make test``) every group lies 0.0000 um from the centre,
+and the ring is closed with 1010 contacts. The faults centroid_break and
+guard_ring_removed (tests/faults/) are caught by the two checks in
+``signoff run``.
+
+5. Sign-off
+===========
+
+``signoff run signoff/cm_control.toml`` on this array passed drc, lvs (242
+devices and 10 ports match) and pex (2078 fF of wiring capacitance). The
+times of the run of 2026-12-20 on this machine (8 cores) are given below;
+the first run had no faults listed and ran alone.
+
+.. table:: Sign-off times of dac_array
+
+   =====  ==============  ==========================
+   Check  Alone (s)       With the two faults (s)
+   =====  ==============  ==========================
+   drc    14              34
+   lvs    3               6
+   pex    3               6
+   faults                 110
+   =====  ==============  ==========================
+
+6. Unit mismatch
+================
+
+The binary step from code 31 to 32 switches 32 units on and 31 off, so its
+spread is sqrt(63) times the unit's. Every step stays positive at 3 sigma
+when 3 sqrt(63) sigma(I)/I is below 1. studies/dac/unit_mismatch.py places
+200 units under one diode with the kit's mismatch models (seed 11, 0.7 uA,
+output at 0.6 V, 27 C) and gives the figures below (run of 2026-12-20).
+
+.. table:: Unit current spread
+
+   ======  ===========  ==============  ====================
+   Corner  Iu (uA)      sigma(I)/I (%)  3 sqrt(63) sigma/I
+   ======  ===========  ==============  ====================
+   tt      0.720        1.58            0.38
+   ss      0.707        1.49            0.36
+   ff      0.709        1.44            0.34
+   ======  ===========  ==============  ====================
+
+This is a study of the unit alone. The Monte Carlo bench of the smallest Gm
+step on the ``cm_adjust`` schematic is not written yet and stands in
+signoff/pending.

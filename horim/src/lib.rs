@@ -1,0 +1,35 @@
+// ============================================================================
+// lib.rs  HORIM library root
+// ============================================================================
+
+pub mod check;
+pub mod design;
+pub mod layout;
+pub mod netlist;
+pub mod placement;
+pub mod tile;
+
+use std::fmt;
+
+#[derive(Debug)]
+pub struct Error(pub String);
+
+impl fmt::Display for Error {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        write!(f, "{}", self.0)
+    }
+}
+
+impl std::error::Error for Error {}
+
+impl From<String> for Error {
+    fn from(text: String) -> Error {
+        Error(text)
+    }
+}
+
+impl From<&str> for Error {
+    fn from(text: &str) -> Error {
+        Error(text.to_string())
+    }
+}

@@ -1,0 +1,81 @@
+// ============================================================================
+// netlist.rs  SPICE schematics written from the sizes and the placement
+// ============================================================================
+
+use crate::design::{DacTargets, Device};
+use crate::placement::Placement;
+
+pub const DAC_PORTS: [&str; 10] = ["VDD", "VSS", "VB", "OUT", "SWN0", "SWN1", "SWN2", "SWN3", "SWN4", "SWN5"];
+
+fn pmos(name: &str, drain: &str, gate: &str, source: &str, bulk: &str, device: &Device) -> String {
+    format!("{} {} {} {} {} sg13_lv_pmos w={}u l={}u ng={}\n", name, drain, gate, source, bulk, device.w, device.l, device.ng)
+}
+
+/// The DAC array schematic. Unit instances are named after their site
+/// (row, column from the lower left), so that a site can be found in both views.
+pub fn dac_array(targets: &DacTargets, placement: &Placement) -> String {
+    let mut text = String::new();
+    text.push_str("* dac_array.spice  written by `horim netlist` from design/dac.toml; do not edit\n\n");
+
+    text.push_str(&format!(".subckt dac_array {}\n", DAC_PORTS.join(" ")));
+    for site in &placement.sites {
+        let name = format!("Xr{:02}c{:02}", site.row, site.col);
+        match site.group.switch_net() {
+            Some(net) => text.push_str(&format!("{} OUT {} VB VDD dac_unit\n", name, net)),
+            None => text.push_str(&format!("{} VDD dac_dummy\n", name)),
+        }
+    }
+    text.push_str(".ends dac_array\n\n");
+
+    text.push_str(".subckt dac_unit OUT SW VB VDD\n");
+    text.push_str(&pmos("XMsource", "MID", "VB", "VDD", "VDD", &targets.source));
+    text.push_str(&pmos("XMswitch", "OUT", "SW", "MID", "VDD", &targets.switch));
+    text.push_str(".ends dac_unit\n\n");
+
+    text.push_str(".subckt dac_dummy VDD\n");
+    text.push_str(&pmos("XMsource", "VDD", "VDD", "VDD", "VDD", &targets.source));
+    text.push_str(&pmos("XMswitch", "VDD", "VDD", "VDD", "VDD", &targets.switch));
+    text.push_str(".ends dac_dummy\n");
+    text
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::design::ArrayTargets;
+    use crate::placement::place;
+
+    fn targets() -> DacTargets {
+        DacTargets {
+            source: Device { w: 2.0, l: 2.0, ng: 2 },
+            switch: Device { w: 0.5, l: 0.13, ng: 1 },
+            array: ArrayTargets { bits: 6, always_on: 8, core: 9, ring: 1 },
+        }
+    }
+
+    #[test]
+    fn every_bit_line_drives_its_weight() {
+        let targets = targets();
+        let text = dac_array(&targets, &place(&targets.array).unwrap());
+        for k in 0..6 {
+            let count = text.lines().filter(|l| l.starts_with('X') && l.contains(&format!(" SWN{} ", k))).count();
+            assert_eq!(count, 1 << k, "SWN{}", k);
+        }
+        let on = text.lines().filter(|l| l.starts_with('X') && l.contains(" OUT VSS VB ")).count();
+        assert_eq!(on, 8);
+        assert_eq!(text.lines().filter(|l| l.starts_with('X') && l.ends_with("dac_dummy")).count(), 50);
+    }
+
+    #[test]
+    fn sizes_are_written_in_microns() {
+        let text = dac_array(&targets(), &place(&targets().array).unwrap());
+        assert!(text.contains("XMsource MID VB VDD VDD sg13_lv_pmos w=2u l=2u ng=2"));
+        assert!(text.contains("XMswitch OUT SW MID VDD sg13_lv_pmos w=0.5u l=0.13u ng=1"));
+    }
+
+    #[test]
+    fn first_line_names_the_generator() {
+        let text = dac_array(&targets(), &place(&targets().array).unwrap());
+        assert!(text.lines().next().unwrap().contains("horim netlist"));
+    }
+}

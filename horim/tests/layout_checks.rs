@@ -1,0 +1,248 @@
+// ============================================================================
+// layout_checks.rs  Centroid and guard-ring checks on small arrays
+// ============================================================================
+
+use std::path::PathBuf;
+
+use gds21::{GdsDateTimes, GdsLibrary};
+use horim::check;
+use horim::design::ArrayTargets;
+use horim::layout::*;
+use horim::placement::{place, Group};
+
+const PITCH: f64 = 2.0;
+
+// ---------------------------------------------------------------------------
+// Test arrays
+// ---------------------------------------------------------------------------
+
+/// A 5 x 5 array (3 x 3 core: b0, one b1 pair, one always-on pair) of 1.6 um
+/// units in n-well, with an optional substrate ring. `shift` moves single
+/// units: (row, column, dx, dy) in um.
+struct TestArray {
+    shift: Vec<(usize, usize, f64, f64)>,
+    ring: bool,
+    gap: Option<Rect>,
+    skip_contacts: Option<(f64, f64)>,
+}
+
+impl TestArray {
+    fn clean() -> TestArray {
+        TestArray { shift: vec![], ring: true, gap: None, skip_contacts: None }
+    }
+
+    fn write(&self, name: &str) -> PathBuf {
+        let dates = GdsDateTimes::default();
+        let placement = place(&ArrayTargets { bits: 2, always_on: 2, core: 3, ring: 1 }).unwrap();
+        let mut library = GdsLibrary::new("test");
+        let mut unit = CellBuilder::new("unit", &dates);
+        unit.rect(NWELL, Rect::new(0.0, 0.0, PITCH, PITCH));
+        unit.rect(ACTIV, Rect::new(0.3, 0.3, 1.7, 1.7));
+        unit.rect(PSD, Rect::new(0.2, 0.2, 1.8, 1.8));
+        unit.rect(METAL1, Rect::new(0.3, 0.3, 1.7, 1.7));
+        library.structs.push(unit.cell);
+        for group in [Group::Bit(0), Group::Bit(1), Group::AlwaysOn, Group::Dummy] {
+            let mut cell = CellBuilder::new(&group.cell(), &dates);
+            cell.reference("unit", 0.0, 0.0);
+            library.structs.push(cell.cell);
+        }
+
+        let mut top = CellBuilder::new("array", &dates);
+        for site in &placement.sites {
+            let (mut x, mut y) = (site.col as f64 * PITCH, site.row as f64 * PITCH);
+            for &(row, col, dx, dy) in &self.shift {
+                if (row, col) == (site.row, site.col) {
+                    x += dx;
+                    y += dy;
+                }
+            }
+            top.reference(&site.group.cell(), x, y);
+        }
+        if self.ring {
+            self.draw_ring(&mut top, 5.0 * PITCH);
+        }
+        library.structs.push(top.cell);
+
+        let path = std::env::temp_dir().join(format!("horim_test_{}_{}.gds", std::process::id(), name));
+        library.save(&path).unwrap();
+        path
+    }
+
+    fn draw_ring(&self, top: &mut CellBuilder, side: f64) {
+        let (inner, outer) = (1.0, 1.6);
+        let sides = [
+            Rect::new(-outer, -outer, side + outer, -inner),
+            Rect::new(-outer, side + inner, side + outer, side + outer),
+            Rect::new(-outer, -outer, -inner, side + outer),
+            Rect::new(side + inner, -outer, side + outer, side + outer),
+        ];
+        let cut = |r: Rect| -> Vec<Rect> {
+            match self.gap {
+                Some(g) if g.x1 < r.x2 && g.x2 > r.x1 && g.y1 < r.y2 && g.y2 > r.y1 => {
+                    if r.x2 - r.x1 > r.y2 - r.y1 {
+                        vec![Rect::new(r.x1, r.y1, g.x1, r.y2), Rect::new(g.x2, r.y1, r.x2, r.y2)]
+                    } else {
+                        vec![Rect::new(r.x1, r.y1, r.x2, g.y1), Rect::new(r.x1, g.y2, r.x2, r.y2)]
+                    }
+                }
+                _ => vec![r],
+            }
+        };
+        for piece in sides.iter().flat_map(|s| cut(*s)) {
+            top.rect(ACTIV, piece);
+            top.rect(PSD, piece);
+            top.rect(METAL1, piece);
+        }
+        let middle = (inner + outer) / 2.0;
+        let mut t = -outer + 0.2;
+        while t < side + outer - 0.2 {
+            for (x, y) in [(t, -middle), (t, side + middle), (-middle, t), (side + middle, t)] {
+                let skipped = self.skip_contacts.map_or(false, |(from, to)| y < 0.0 && x > from && x < to);
+                if !skipped {
+                    top.rect(CONT, Rect::centred(x, y, 0.16, 0.16));
+                }
+            }
+            t += 0.4;
+        }
+    }
+}
+
+fn garbled(name: &str, bytes: &[u8]) -> PathBuf {
+    let path = std::env::temp_dir().join(format!("horim_test_{}_{}.gds", std::process::id(), name));
+    std::fs::write(&path, bytes).unwrap();
+    path
+}
+
+fn error(result: Result<String, horim::Error>) -> String {
+    match result {
+        Ok(report) => panic!("expected a failure, got:\n{}", report),
+        Err(e) => e.to_string(),
+    }
+}
+
+// Sites of the test array: b0 at (2, 2); b1, always-on and dummies at the pairs.
+fn site_of(group: Group) -> (usize, usize) {
+    let placement = place(&ArrayTargets { bits: 2, always_on: 2, core: 3, ring: 1 }).unwrap();
+    let site = placement.sites.iter().find(|s| s.group == group).unwrap();
+    (site.row, site.col)
+}
+
+// ---------------------------------------------------------------------------
+// Centroid
+// ---------------------------------------------------------------------------
+
+#[test]
+fn centroid_passes_on_a_clean_array() {
+    let report = check::centroid(&TestArray::clean().write("centroid_clean")).unwrap();
+    assert!(report.contains("centroid check passed"), "{}", report);
+}
+
+#[test]
+fn centroid_just_past_the_limit_fails() {
+    // one of the two b1 units moved 0.22 um: the centroid moves 0.11 um
+    let (row, col) = site_of(Group::Bit(1));
+    let path = TestArray { shift: vec![(row, col, 0.22, 0.0)], ..TestArray::clean() }.write("centroid_011");
+    let message = error(check::centroid(&path));
+    assert!(message.contains("group b1 lies 0.110 um"), "{}", message);
+}
+
+#[test]
+fn centroid_just_inside_the_limit_passes() {
+    let (row, col) = site_of(Group::Bit(1));
+    let path = TestArray { shift: vec![(row, col, 0.0, 0.18)], ..TestArray::clean() }.write("centroid_009");
+    let report = check::centroid(&path).unwrap();
+    assert!(report.contains("worst group b1 at 0.0900 um"), "{}", report);
+}
+
+#[test]
+fn centroid_reports_the_worse_group_in_either_order() {
+    let b1 = site_of(Group::Bit(1));
+    let on = site_of(Group::AlwaysOn);
+    let first = TestArray { shift: vec![(b1.0, b1.1, 0.40, 0.0), (on.0, on.1, 0.30, 0.0)], ..TestArray::clean() };
+    let message = error(check::centroid(&first.write("centroid_b1_worse")));
+    assert!(message.contains("group b1 lies 0.200 um"), "{}", message);
+    let second = TestArray { shift: vec![(b1.0, b1.1, 0.30, 0.0), (on.0, on.1, 0.40, 0.0)], ..TestArray::clean() };
+    let message = error(check::centroid(&second.write("centroid_on_worse")));
+    assert!(message.contains("group on lies 0.200 um"), "{}", message);
+}
+
+#[test]
+fn centroid_fails_with_the_lsb_one_site_off() {
+    let path = TestArray { shift: vec![(2, 2, PITCH, 0.0)], ..TestArray::clean() }.write("centroid_lsb");
+    let message = error(check::centroid(&path));
+    assert!(message.contains("group b0 lies 2.000 um"), "{}", message);
+}
+
+#[test]
+fn centroid_fails_on_missing_empty_and_garbled_files() {
+    let missing = std::env::temp_dir().join("horim_test_no_such_file.gds");
+    assert!(error(check::centroid(&missing)).contains("no such file"));
+    assert!(error(check::centroid(&garbled("empty", b""))).contains("not a readable GDS"));
+    assert!(error(check::centroid(&garbled("text", b"this is not a GDS stream\n"))).contains("not a readable GDS"));
+    let mut bytes = std::fs::read(TestArray::clean().write("truncate")).unwrap();
+    bytes.truncate(bytes.len() / 2);
+    assert!(error(check::centroid(&garbled("truncated", &bytes))).contains("not a readable GDS"));
+}
+
+#[test]
+fn centroid_fails_without_units() {
+    let dates = GdsDateTimes::default();
+    let mut library = GdsLibrary::new("test");
+    let mut top = CellBuilder::new("array", &dates);
+    top.rect(METAL1, Rect::new(0.0, 0.0, 1.0, 1.0));
+    library.structs.push(top.cell);
+    let path = std::env::temp_dir().join(format!("horim_test_{}_nounits.gds", std::process::id()));
+    library.save(&path).unwrap();
+    assert!(error(check::centroid(&path)).contains("no DAC unit cell"));
+}
+
+// ---------------------------------------------------------------------------
+// Guard ring
+// ---------------------------------------------------------------------------
+
+#[test]
+fn guard_ring_passes_on_a_closed_ring() {
+    let report = check::guard_ring(&TestArray::clean().write("ring_clean")).unwrap();
+    assert!(report.contains("guard ring check passed"), "{}", report);
+}
+
+#[test]
+fn guard_ring_with_one_gap_fails_and_names_it() {
+    let gap = Rect::new(-1.7, 4.0, -0.9, 4.3);
+    let path = TestArray { gap: Some(gap), ..TestArray::clean() }.write("ring_gap");
+    let message = error(check::guard_ring(&path));
+    assert!(message.contains("the ring is open, gap near"), "{}", message);
+    let numbers: Vec<f64> = message
+        .split(|c: char| !(c.is_ascii_digit() || c == '.' || c == '-'))
+        .filter_map(|s| s.parse().ok())
+        .collect();
+    let (x, y) = (numbers[numbers.len() - 2], numbers[numbers.len() - 1]);
+    assert!((-1.7..=-0.9).contains(&x) && (4.0..=4.3).contains(&y), "{}", message);
+}
+
+#[test]
+fn guard_ring_with_a_narrow_gap_fails() {
+    let gap = Rect::new(5.0, 11.0 - 0.1, 5.01, 11.7);
+    let path = TestArray { gap: Some(gap), ..TestArray::clean() }.write("ring_narrow_gap");
+    assert!(error(check::guard_ring(&path)).contains("the ring is open"));
+}
+
+#[test]
+fn guard_ring_missing_fails() {
+    let path = TestArray { ring: false, ..TestArray::clean() }.write("ring_missing");
+    assert!(error(check::guard_ring(&path)).contains("no Activ, pSD and Metal1 substrate ring"));
+}
+
+#[test]
+fn guard_ring_without_contacts_on_a_stretch_fails() {
+    let path = TestArray { skip_contacts: Some((2.0, 6.0)), ..TestArray::clean() }.write("ring_no_contacts");
+    let message = error(check::guard_ring(&path));
+    assert!(message.contains("no contact within 1 um"), "{}", message);
+}
+
+#[test]
+fn guard_ring_fails_on_missing_and_garbled_files() {
+    let missing = std::env::temp_dir().join("horim_test_no_such_ring.gds");
+    assert!(error(check::guard_ring(&missing)).contains("no such file"));
+    assert!(error(check::guard_ring(&garbled("ring_text", b"garbage"))).contains("not a readable GDS"));
+}

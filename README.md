@@ -1,0 +1,50 @@
+# HORIM
+
+HORIM sizes, netlists and lays out the common-mode control path of a
+charge-domain pipelined ADC on IHP SG13G2, with the kit's 1.2 V devices. Its
+central block, `cm_control`, is a feed-forward CM charge control: charge
+sensors on the stage N charge nodes, a flying-capacitor sampler, an error
+amplifier and a CM adjust Gm stage whose tail comes from a 6-bit
+common-centroid current DAC. It drives the gate of M_IFF in stage N+1. A
+sub-1 V current-mode reference is the neighbour block.
+
+This release holds the DAC unit cell and its 11 x 11 common-centroid array:
+the unit layout (KLayout Python on the kit's PCells), the tiler and netlist
+writer in Rust (`horim tile`, `horim netlist`), and the array's own layout
+checks (`horim check centroid`, `horim check guard-ring`). What is not built
+yet is listed in signoff/pending.
+
+## Set-up and use
+
+Two commands do all set-up on a fresh machine, from the project's root:
+
+| Command | Does |
+|---|---|
+| `make` | builds HORIM, the unit cells, the array GDS and the netlists into build/ |
+| `make test` | runs HORIM's tests, the own layout checks and `signoff run signoff/cm_control.toml` |
+
+CI runs `.ci/run`, which installs what is missing, calls both commands and
+prints signoff/pending.
+
+The tools needed are Rust (cargo), KLayout with the IHP SG13G2 kit under
+PDK_ROOT (default /opt/pdk), and `signoff`, the sign-off command of this
+machine, which runs the kit's KLayout DRC, Magic and netgen LVS, extraction
+and ngspice. Only a last line of SIGNOFF PASS from `signoff run` is signed
+off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+The committed schematic netlist/dac_array.spice is written by
+`target/release/horim netlist --out netlist` and must equal the one that
+`make` builds.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| horim/ | the Rust crate and the `horim` command |
+| design/ | design targets (TOML) |
+| cells/ | KLayout Python scripts of the unit cells |
+| netlist/ | committed schematics, written by `horim netlist` |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| studies/ | probe decks and scripts behind the documents |
+| tests/ | fault patches (tests/faults/) and own test inputs |
+| doc/ | design review table, studies and reports |
