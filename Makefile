@@ -42,3 +42,36 @@ clean:
 	rm -rf build
 
 .PHONY: all test clean
+
+# ---------------------------------------------------------------------------
+# Unit sizes
+# ---------------------------------------------------------------------------
+
+# A lone unit has no substrate tie, so LU.b is ignored. The run takes about
+# 5 min a case and is kept out of test.
+
+PYTHON_EXE ?= python3
+DRC        := $(PYTHON_EXE) $(KLAYOUT_PATH)/tech/drc/run_drc.py
+SIZES_DIR  ?= /tmp/horim_unit_sizes
+
+unit-sizes:
+	@status=0; \
+	for design in tests/cases/dac_sizes/*.toml; do \
+	    name=$$(basename $$design .toml); out=$(SIZES_DIR)/$$name; \
+	    rm -rf $$out; \
+	    KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r cells/dac_unit.py -rd design=$$design -rd out=$$out \
+	        || { echo "$$name: unit script failed"; status=1; continue; }; \
+	    for cell in dac_unit dac_dummy; do \
+	        $(DRC) --path=$$out/dac_unit.gds --topcell=$$cell --run_dir=$$out/$$cell \
+	            --no_density --mp=2 > $$out/$$cell.log 2>&1; \
+	        report=$$(ls $$out/$$cell/*_full.lyrdb 2>/dev/null) \
+	            || { echo "$$name $$cell: no DRC report, see $$out/$$cell.log"; status=1; continue; }; \
+	        rules=$$(grep -o "<category>'[^']*'</category>" $$report | cut -d"'" -f2 \
+	            | grep -vxF LU.b | sort | uniq -c | awk '{ printf " %s (%s)", $$2, $$1 }'); \
+	        if [ -n "$$rules" ]; then echo "$$name $$cell: DRC failed:$$rules"; status=1; \
+	        else echo "$$name $$cell: DRC clean"; fi; \
+	    done; \
+	done; \
+	exit $$status
+
+.PHONY: unit-sizes

@@ -8,6 +8,7 @@
 # pitch and track grid that `horim tile` reads.
 
 import json
+import math
 import os
 import tomllib
 
@@ -26,6 +27,14 @@ LAYERS = {
 CONT = 0.16
 VIA = 0.19
 POLY_CONT_ENCLOSURE = 0.07
+STRIP = 0.16
+PAD = 0.21
+PAD_LENGTH = 0.29
+METAL1_AREA = 0.09
+TIE = 0.40
+TIE_METAL = 0.36
+NOTCH = 0.45
+TIE_REACH = 10.0
 TRACK_WIDTH = 0.30
 TRACK_PITCH = 0.55
 COLUMN_WIDTH = 0.30
@@ -38,6 +47,15 @@ def snap(value):
 
 def um(value):
     return int(round(value * 1000))
+
+
+def pad_width(finger):
+    # A via on a short source or drain strip leaves less Metal1 than M1.d
+    # asks for, so the landing pad widens to make up the area.
+    missing = METAL1_AREA - STRIP * finger - (PAD - STRIP) * PAD_LENGTH
+    if missing <= 0:
+        return PAD
+    return math.ceil(round((PAD + missing / PAD_LENGTH) * 100, 6)) / 100
 
 
 # ---------------------------------------------------------------------------
@@ -57,11 +75,11 @@ class Drawing:
     def centred(self, layer, x, y, width, height):
         self.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
-    def via1(self, x, y):
+    def via1(self, x, y, pad=PAD):
         # Metal1 0.21 x 0.29 and Metal2 0.20 x 0.29: 0.01 and 0.005 on the
         # sides, 0.05 on the ends along the strip.
         self.centred("Via1", x, y, VIA, VIA)
-        self.centred("Metal1", x, y, 0.21, 0.29)
+        self.centred("Metal1", x, y, pad, PAD_LENGTH)
         self.centred("Metal2", x, y, 0.20, 0.29)
 
     def via2(self, x, y):
@@ -97,6 +115,21 @@ def device_params(section):
     return {"w": f"{section['w']:.3f}u", "l": f"{section['l']:.3f}u", "ng": str(section["ng"])}
 
 
+def well_ties(left, source_sides, tap_x):
+    # The tie beside the switch is too far from the first fingers of a wide
+    # source, so more ties sit on source strips (VDD already), each at most
+    # TIE_REACH from the last.
+    ties = []
+    reached = left
+    while reached < tap_x - TIE_REACH:
+        x = max(side for side in source_sides if side <= reached + TIE_REACH)
+        if x + TIE_REACH <= reached:
+            raise SystemExit("dac_unit: source strips too far apart for well ties")
+        ties.append(x)
+        reached = x + TIE_REACH
+    return ties
+
+
 # ---------------------------------------------------------------------------
 # Unit cell
 # ---------------------------------------------------------------------------
@@ -107,9 +140,7 @@ def build(layout, name, design, dummy):
 
     source = pcell(layout, "pmos", device_params(design["source"]))
     switch = pcell(layout, "pmos", device_params(design["switch"]))
-    source_finger = design["source"]["w"] / design["source"]["ng"]
-    switch_finger = design["switch"]["w"] / design["switch"]["ng"]
-    if min(source_finger, switch_finger) < 0.3:
+    if min(design[part]["w"] / design[part]["ng"] for part in ("source", "switch")) < 0.3:
         raise SystemExit("dac_unit: finger width below 0.3 um")
 
     # device row
@@ -121,6 +152,12 @@ def build(layout, name, design, dummy):
     x_switch = snap(x_source + source_right + 0.60)
     switch_strips = strips(layout, switch)
     switch_gates = gates(layout, switch)
+
+    # the PCell rounds an uneven W/ng onto its grid, so heights come from it
+    source_finger = source_strips[0][2] - source_strips[0][1]
+    switch_finger = switch_strips[0][2] - switch_strips[0][1]
+    source_pad = pad_width(source_finger)
+    switch_pad = pad_width(switch_finger)
 
     cell.insert(pya.CellInstArray(source.cell_index(), pya.Trans(um(x_source), um(y_device))))
     cell.insert(pya.CellInstArray(switch.cell_index(), pya.Trans(um(x_switch), um(y_device))))
@@ -151,7 +188,7 @@ def build(layout, name, design, dummy):
     draw.centred("Metal1", switch_gate_x, switch_contact_y, 0.26, 0.26)
 
     # track grid above the devices
-    join_y = y_device + min(source_finger, switch_finger) / 2
+    join_y = snap(y_device + min(source_finger, switch_finger) / 2)
     stub_top = join_y + 0.60
     device_top = max(y_device + source_finger, switch_contact_y + 0.13, stub_top)
     first_track = snap(device_top + 0.40 + TRACK_WIDTH / 2)
@@ -177,8 +214,10 @@ def build(layout, name, design, dummy):
 
     # source drains to the switch source on Metal2
     join_right = switch_x[-1] if dummy else switch_x[0]
-    for x in source_drains + ([switch_x[0], switch_x[-1]] if dummy else [switch_x[0]]):
-        draw.via1(x, join_y)
+    for x in source_drains:
+        draw.via1(x, join_y, source_pad)
+    for x in [switch_x[0], switch_x[-1]] if dummy else [switch_x[0]]:
+        draw.via1(x, join_y, switch_pad)
     draw.box("Metal2", source_drains[0] - 0.10, join_y - 0.145, join_right + 0.10, join_y + 0.145)
 
     # switch gate line, through the selector tracks
@@ -192,22 +231,27 @@ def build(layout, name, design, dummy):
         draw.via1(switch_gate_x, track_y["VDD"])
     else:
         # switch drain to the output column
-        draw.via1(out_x, join_y)
+        draw.via1(out_x, join_y, switch_pad)
         draw.box("Metal2", out_x - 0.145, join_y - 0.145, out_x + 0.145, stub_top)
         draw.via2(out_x, join_y + 0.35)
         draw.centred("Metal3", out_x, join_y + 0.35, COLUMN_WIDTH, 0.60)
 
-    # well tie under the VDD track, so that every unit has one (LU.a)
-    draw.centred("Activ", tap_x, track_y["VDD"], 0.40, 0.40)
-    draw.centred("Cont", tap_x, track_y["VDD"], CONT, CONT)
-    draw.centred("Metal1", tap_x, track_y["VDD"], 0.36, 0.36)
+    # well ties under the VDD track, so that every unit has one (LU.a)
+    ties = well_ties(x_source, source_sides, tap_x)
+    for x in ties + [tap_x]:
+        draw.centred("Activ", x, track_y["VDD"], TIE, TIE)
+        draw.centred("Cont", x, track_y["VDD"], CONT, CONT)
+        draw.centred("Metal1", x, track_y["VDD"], TIE_METAL, TIE_METAL)
     draw.via1(tap_x, track_y["VDD"])
 
     # well and implant reach the cell edges so that units abut; the implant
-    # leaves a notch around the well tie
+    # leaves a notch around every well tie
     draw.box("NWell", 0, 0, width, height)
     implant = pya.Region(pya.Box(0, 0, um(width), um(height)))
-    implant -= pya.Region(pya.Box(um(tap_x - 0.45), um(track_y["VDD"] - 0.45), um(width), um(track_y["VDD"] + 0.45)))
+    bottom, top = um(track_y["VDD"] - NOTCH), um(track_y["VDD"] + NOTCH)
+    implant -= pya.Region(pya.Box(um(tap_x - NOTCH), bottom, um(width), top))
+    for x in ties:
+        implant -= pya.Region(pya.Box(um(x - NOTCH), bottom, um(x + NOTCH), top))
     cell.shapes(draw.index["pSD"]).insert(implant)
     draw.box("prBoundary", 0, 0, width, height)
 

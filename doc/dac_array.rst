@@ -99,6 +99,16 @@ tie ring and VSS onto the substrate ring at both ends, and VB and SWN0 to
 SWN5 to Metal3 buses on the left. The cell measures 103.97 um x 86.41 um
 (``horim tile``), and 9003 um2 by the sign-off figure ``dac_array.area_um2``.
 
+The unit script must draw any size on the 10 nm grid with fingers of 0.3 um
+or more, because the table-based sizing will choose the sizes. Eleven size
+cases in tests/cases/dac_sizes/ (source L of 0.13 um to 4 um, 1 to 8 fingers,
+switch W of 0.3 um to 2 um) were each drawn and run through the kit's DRC on
+2026-12-20, and both cells of every case were clean. Wide cells get extra
+well ties on their source strips, at most 10 um apart, and short strips get
+wider Via1 pads to meet the Metal1 area rule. ``make unit-sizes`` repeats the
+cases one after another (about 5 minutes each); it is not part of ``make
+test``, and in this form it was run on one case only.
+
 4. Layout checks
 ================
 

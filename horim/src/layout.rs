@@ -221,26 +221,10 @@ fn walk(
     for element in &cell.elems {
         match element {
             GdsElement::GdsBoundary(b) => {
-                let points = b
-                    .xy
-                    .iter()
-                    .map(|p| {
-                        let (x, y) = transform.apply(p.x as f64, p.y as f64);
-                        (x * scale, y * scale)
-                    })
-                    .collect();
-                flat.polygons.entry((b.layer, b.datatype)).or_default().push(points);
+                flat.polygons.entry((b.layer, b.datatype)).or_default().push(microns(&b.xy, transform, scale));
             }
             GdsElement::GdsBox(b) => {
-                let points = b
-                    .xy
-                    .iter()
-                    .map(|p| {
-                        let (x, y) = transform.apply(p.x as f64, p.y as f64);
-                        (x * scale, y * scale)
-                    })
-                    .collect();
-                flat.polygons.entry((b.layer, b.boxtype)).or_default().push(points);
+                flat.polygons.entry((b.layer, b.boxtype)).or_default().push(microns(&b.xy, transform, scale));
             }
             GdsElement::GdsPath(p) => {
                 return Err(format!("cell {}: paths are not read (layer {}/{})", cell.name, p.layer, p.datatype).into());
@@ -268,6 +252,16 @@ fn walk(
         }
     }
     Ok(())
+}
+
+fn microns(points: &[GdsPoint], transform: &Transform, scale: f64) -> Vec<(f64, f64)> {
+    points
+        .iter()
+        .map(|p| {
+            let (x, y) = transform.apply(p.x as f64, p.y as f64);
+            (x * scale, y * scale)
+        })
+        .collect()
 }
 
 fn place(

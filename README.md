@@ -23,6 +23,10 @@ Two commands do all set-up on a fresh machine, from the project's root:
 | `make` | builds HORIM, the unit cells, the array GDS and the netlists into build/ |
 | `make test` | runs HORIM's tests, the own layout checks and `signoff run signoff/cm_control.toml` |
 
+`make unit-sizes` draws the DAC unit for every size case in
+tests/cases/dac_sizes/ and runs the kit's DRC on each (slow, not part of
+`make test`).
+
 CI runs `.ci/run`, which installs what is missing, calls both commands and
 prints signoff/pending.
 
