@@ -186,8 +186,11 @@ impl Raster {
         let y2 = polygon.iter().map(|p| p.1).fold(f64::MIN, f64::max);
         let (i1, i2) = (Raster::index_of(&self.xs, x1), Raster::index_of(&self.xs, x2));
         let (j1, j2) = (Raster::index_of(&self.ys, y1), Raster::index_of(&self.ys, y2));
-        let rectangle = polygon.len() <= 5
-            && polygon.iter().all(|p| ((p.0 - x1).abs() < 1e-6 || (p.0 - x2).abs() < 1e-6) && ((p.1 - y1).abs() < 1e-6 || (p.1 - y2).abs() < 1e-6));
+        let on_corner = |p: &(f64, f64)| ((p.0 - x1).abs() < 1e-6 || (p.0 - x2).abs() < 1e-6) && ((p.1 - y1).abs() < 1e-6 || (p.1 - y2).abs() < 1e-6);
+        let mut corners: Vec<(i64, i64)> = polygon.iter().map(|p| ((p.0 * 1e3).round() as i64, (p.1 * 1e3).round() as i64)).collect();
+        corners.sort();
+        corners.dedup();
+        let rectangle = corners.len() == 4 && polygon.iter().all(on_corner);
         let nx = self.nx();
         for j in j1..j2 {
             for i in i1..i2 {

@@ -328,6 +328,18 @@ impl CellBuilder {
         }));
     }
 
+    /// A closed polygon from its corners, in microns.
+    pub fn polygon(&mut self, layer: Layer, corners: &[(f64, f64)]) {
+        let mut points: Vec<(i32, i32)> = corners.iter().map(|&(x, y)| (dbu(x), dbu(y))).collect();
+        points.push(points[0]);
+        self.cell.elems.push(GdsElement::GdsBoundary(GdsBoundary {
+            layer: layer.0,
+            datatype: layer.1,
+            xy: GdsPoint::vec(&points),
+            ..Default::default()
+        }));
+    }
+
     pub fn reference(&mut self, name: &str, x: f64, y: f64) {
         self.cell.elems.push(GdsElement::GdsStructRef(GdsStructRef {
             name: name.to_string(),

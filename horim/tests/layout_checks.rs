@@ -22,13 +22,17 @@ const PITCH: f64 = 2.0;
 struct TestArray {
     shift: Vec<(usize, usize, f64, f64)>,
     ring: bool,
+    /// Draw the ring as two U-shaped polygons instead of four rectangles,
+    /// or only the upper one.
+    polygons: bool,
+    upper_only: bool,
     gap: Option<Rect>,
     skip_contacts: Option<(f64, f64)>,
 }
 
 impl TestArray {
     fn clean() -> TestArray {
-        TestArray { shift: vec![], ring: true, gap: None, skip_contacts: None }
+        TestArray { shift: vec![], ring: true, polygons: false, upper_only: false, gap: None, skip_contacts: None }
     }
 
     fn write(&self, name: &str) -> PathBuf {
@@ -88,10 +92,22 @@ impl TestArray {
                 _ => vec![r],
             }
         };
-        for piece in sides.iter().flat_map(|s| cut(*s)) {
-            top.rect(ACTIV, piece);
-            top.rect(PSD, piece);
-            top.rect(METAL1, piece);
+        if self.polygons {
+            let (a, b, c, d) = (-outer, -inner, side + inner, side + outer);
+            let lower = [(a, a), (d, a), (d, side / 2.0), (c, side / 2.0), (c, b), (b, b), (b, side / 2.0), (a, side / 2.0)];
+            let upper = [(a, side / 2.0), (b, side / 2.0), (b, c), (c, c), (c, side / 2.0), (d, side / 2.0), (d, d), (a, d)];
+            for layer in [ACTIV, PSD, METAL1] {
+                if !self.upper_only {
+                    top.polygon(layer, &lower);
+                }
+                top.polygon(layer, &upper);
+            }
+        } else {
+            for piece in sides.iter().flat_map(|s| cut(*s)) {
+                top.rect(ACTIV, piece);
+                top.rect(PSD, piece);
+                top.rect(METAL1, piece);
+            }
         }
         let middle = (inner + outer) / 2.0;
         let mut t = -outer + 0.2;
@@ -225,6 +241,14 @@ fn guard_ring_with_a_narrow_gap_fails() {
     let gap = Rect::new(5.0, 11.0 - 0.1, 5.01, 11.7);
     let path = TestArray { gap: Some(gap), ..TestArray::clean() }.write("ring_narrow_gap");
     assert!(error(check::guard_ring(&path)).contains("the ring is open"));
+}
+
+#[test]
+fn guard_ring_of_polygons_passes_and_half_a_ring_fails() {
+    let report = check::guard_ring(&TestArray { polygons: true, ..TestArray::clean() }.write("ring_polygons")).unwrap();
+    assert!(report.contains("guard ring check passed"), "{}", report);
+    let half = TestArray { polygons: true, upper_only: true, ..TestArray::clean() };
+    assert!(error(check::guard_ring(&half.write("ring_half"))).contains("the ring is open"));
 }
 
 #[test]
