@@ -52,7 +52,7 @@ clean:
 
 PYTHON_EXE ?= python3
 DRC        := $(PYTHON_EXE) $(KLAYOUT_PATH)/tech/drc/run_drc.py
-SIZES_DIR  ?= /tmp/horim_unit_sizes
+SIZES_DIR  ?= build/unit_sizes
 
 unit-sizes:
 	@status=0; \

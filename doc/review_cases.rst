@@ -51,7 +51,7 @@ gates of sg13_lv_nmos 1u/0.13u and sg13_lv_pmos 2u/0.13u.
 
 Each deck is run by ``sh studies/review/run.sh DECK CORNER TEMP``, which copies
 the deck with its MOS corner and temperature changed, together with the kit's
-``.spiceinit``, into ``/tmp/horim_review/`` and runs ngspice 45 in batch with
+``.spiceinit``, into ``build/review/`` and runs ngspice 45 in batch with
 one thread. Only the MOS corner and the temperature were varied.
 
 2. Case 1: sensor kick-back into the floating charge node

@@ -1,6 +1,6 @@
 #!/bin/sh
 # ============================================================================
-# run.sh  run one review deck at one corner in /tmp
+# run.sh  run one review deck at one corner in build/review
 # ============================================================================
 #
 # sh studies/review/run.sh case1_kickback.cir tt 27
@@ -10,7 +10,7 @@ deck=$1
 corner=${2:-tt}
 temp=${3:-27}
 here=$(cd "$(dirname "$0")" && pwd)
-work=/tmp/horim_review/${deck%.cir}_${corner}_${temp}
+work=$here/../../build/review/${deck%.cir}_${corner}_${temp}
 
 mkdir -p "$work"
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$work/"
