@@ -12,6 +12,10 @@ use crate::Error;
 pub const CENTROID_LIMIT_UM: f64 = 0.1;
 pub const CONTACT_REACH_UM: f64 = 1.0;
 
+// Points along the ring are tested this far apart, so a reach is judged to
+// within half of it.
+const RING_SAMPLE_UM: f64 = 0.05;
+
 // ---------------------------------------------------------------------------
 // Unit placements
 // ---------------------------------------------------------------------------
@@ -290,32 +294,46 @@ pub fn guard_ring(path: &Path) -> Result<String, Error> {
     for &(x, y) in &ring_contacts {
         buckets.entry(((x / CONTACT_REACH_UM).floor() as i64, (y / CONTACT_REACH_UM).floor() as i64)).or_default().push((x, y));
     }
-    let near = |x: f64, y: f64| {
+    // distance to the nearest ring contact, looked up to twice the reach
+    let nearest = |x: f64, y: f64| {
         let (bx, by) = ((x / CONTACT_REACH_UM).floor() as i64, (y / CONTACT_REACH_UM).floor() as i64);
-        (-1..=1).any(|dx| {
-            (-1..=1).any(|dy| {
-                buckets
-                    .get(&(bx + dx, by + dy))
-                    .map_or(false, |v| v.iter().any(|&(cx, cy)| (cx - x).abs() <= CONTACT_REACH_UM && (cy - y).abs() <= CONTACT_REACH_UM))
-            })
-        })
-    };
-    for &(i, j) in &ring_cells {
-        let steps = |a: f64, b: f64| {
-            let n = ((b - a) / 0.25).ceil().max(1.0) as usize;
-            (0..=n).map(move |k| a + (b - a) * k as f64 / n as f64)
-        };
-        for x in steps(raster.xs[i], raster.xs[i + 1]) {
-            for y in steps(raster.ys[j], raster.ys[j + 1]) {
-                if !near(x, y) {
-                    return Err(format!(
-                        "guard ring check failed: no contact within {} um of ({:.3}, {:.3}) um on the ring",
-                        CONTACT_REACH_UM, x, y
-                    )
-                    .into());
+        let mut best = f64::INFINITY;
+        for dx in -2..=2 {
+            for dy in -2..=2 {
+                for &(cx, cy) in buckets.get(&(bx + dx, by + dy)).map_or(&[][..], |v| v.as_slice()) {
+                    best = best.min((cx - x).abs().max((cy - y).abs()));
                 }
             }
         }
+        best
+    };
+    let steps = |a: f64, b: f64| {
+        let n = ((b - a) / RING_SAMPLE_UM).ceil().max(1.0) as usize;
+        (0..=n).map(move |k| a + (b - a) * k as f64 / n as f64)
+    };
+    let mut worst = (0.0, 0.0, 0.0);
+    for &(i, j) in &ring_cells {
+        for x in steps(raster.xs[i], raster.xs[i + 1]) {
+            for y in steps(raster.ys[j], raster.ys[j + 1]) {
+                let distance = nearest(x, y);
+                if distance > worst.0 {
+                    worst = (distance, x, y);
+                }
+            }
+        }
+    }
+    // a nanometre of slack for rounding of the drawn coordinates
+    if worst.0 > CONTACT_REACH_UM + 1e-3 {
+        let distance = if worst.0 > 2.0 * CONTACT_REACH_UM {
+            format!("more than {} um", 2.0 * CONTACT_REACH_UM)
+        } else {
+            format!("{:.3} um", worst.0)
+        };
+        return Err(format!(
+            "guard ring check failed: no contact within {} um of ({:.3}, {:.3}) um on the ring (nearest {})",
+            CONTACT_REACH_UM, worst.1, worst.2, distance
+        )
+        .into());
     }
 
     Ok(format!(

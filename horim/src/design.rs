@@ -82,3 +82,35 @@ pub fn read_grid(path: &Path) -> Result<UnitGrid, Error> {
     let text = std::fs::read_to_string(path).map_err(|e| Error::from(format!("{}: {}", path.display(), e)))?;
     serde_json::from_str(&text).map_err(|e| format!("{}: {}", path.display(), e).into())
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn write(name: &str, source: &str) -> std::path::PathBuf {
+        let path = std::env::temp_dir().join(format!("horim_design_{}_{}.toml", std::process::id(), name));
+        let text = format!(
+            "[source]\n{}\n[switch]\nw = 0.5\nl = 0.13\nng = 1\n[array]\nbits = 6\nalways_on = 8\ncore = 9\nring = 1\n",
+            source
+        );
+        std::fs::write(&path, text).unwrap();
+        path
+    }
+
+    #[test]
+    fn fingers_at_the_limit_pass_and_just_below_fail() {
+        assert!(read_dac(&write("finger_030", "w = 0.6\nl = 2.0\nng = 2")).is_ok());
+        let error = read_dac(&write("finger_029", "w = 0.58\nl = 2.0\nng = 2")).unwrap_err();
+        assert!(error.0.contains("fingers of 0.3 um or more"), "{}", error);
+        assert!(read_dac(&write("length_012", "w = 2.0\nl = 0.12\nng = 2")).is_err());
+        assert!(read_dac(&write("no_fingers", "w = 2.0\nl = 2.0\nng = 0")).is_err());
+    }
+
+    #[test]
+    fn missing_and_garbled_targets_fail() {
+        assert!(read_dac(Path::new("no/such/dac.toml")).is_err());
+        assert!(read_dac(&write("garbled", "w = two")).is_err());
+        assert!(read_dac(&write("unknown_key", "w = 2.0\nl = 2.0\nng = 2\nwidth = 3")).is_err());
+        assert!(read_grid(Path::new("no/such/grid.json")).is_err());
+    }
+}

@@ -28,11 +28,12 @@ struct TestArray {
     upper_only: bool,
     gap: Option<Rect>,
     skip_contacts: Option<(f64, f64)>,
+    contact_pitch: f64,
 }
 
 impl TestArray {
     fn clean() -> TestArray {
-        TestArray { shift: vec![], ring: true, polygons: false, upper_only: false, gap: None, skip_contacts: None }
+        TestArray { shift: vec![], ring: true, polygons: false, upper_only: false, gap: None, skip_contacts: None, contact_pitch: 0.4 }
     }
 
     fn write(&self, name: &str) -> PathBuf {
@@ -118,7 +119,10 @@ impl TestArray {
                     top.rect(CONT, Rect::centred(x, y, 0.16, 0.16));
                 }
             }
-            t += 0.4;
+            t += self.contact_pitch;
+        }
+        for (x, y) in [(-middle, -middle), (side + middle, -middle), (-middle, side + middle), (side + middle, side + middle)] {
+            top.rect(CONT, Rect::centred(x, y, 0.16, 0.16));
         }
     }
 }
@@ -262,6 +266,23 @@ fn guard_ring_without_contacts_on_a_stretch_fails() {
     let path = TestArray { skip_contacts: Some((2.0, 6.0)), ..TestArray::clean() }.write("ring_no_contacts");
     let message = error(check::guard_ring(&path));
     assert!(message.contains("no contact within 1 um"), "{}", message);
+}
+
+#[test]
+fn guard_ring_contacts_just_past_the_reach_fail() {
+    // midway between contacts 2.1 um apart a point lies 1.05 um from both
+    let path = TestArray { contact_pitch: 2.1, ..TestArray::clean() }.write("ring_pitch_21");
+    let message = error(check::guard_ring(&path));
+    // points are sampled 0.05 um apart, so the worst one lies within 0.025 um
+    let nearest: f64 = message.split("nearest ").nth(1).and_then(|t| t.split(' ').next()).unwrap().parse().unwrap();
+    assert!((1.025..=1.050).contains(&nearest), "{}", message);
+}
+
+#[test]
+fn guard_ring_contacts_just_inside_the_reach_pass() {
+    let path = TestArray { contact_pitch: 1.9, ..TestArray::clean() }.write("ring_pitch_19");
+    let report = check::guard_ring(&path).unwrap();
+    assert!(report.contains("guard ring check passed"), "{}", report);
 }
 
 #[test]
