@@ -7,7 +7,8 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export CARGO_HOME ?= $(CURDIR)/.cargo-home
 
 HORIM   := target/release/horim
-SOURCES := Cargo.toml Cargo.lock $(wildcard horim/src/*.rs)
+SOURCES := Cargo.toml Cargo.lock horim/Cargo.toml $(wildcard horim/src/*.rs)
+TABLES  := build/tables/sg13_lv_pmos_tt.tbl
 
 # ---------------------------------------------------------------------------
 # Build
@@ -15,17 +16,26 @@ SOURCES := Cargo.toml Cargo.lock $(wildcard horim/src/*.rs)
 
 all: build/netlist/dac_array.spice build/gds/dac_array.gds
 
+# One target stands for every table that `horim tables` writes in one run.
+# The tables and sizes follow their own sources, so that a change elsewhere
+# in HORIM does not rerun the sweeps.
+$(TABLES): design/tables.toml horim/src/sweep.rs horim/src/spice.rs horim/src/table.rs | $(HORIM)
+	$(HORIM) tables
+
+build/horim/sizes.json: design/dac.toml $(TABLES) horim/src/size.rs horim/src/design.rs | $(HORIM)
+	$(HORIM) size
+
 $(HORIM): $(SOURCES)
 	cargo build --release --locked
 	touch $@
 
-build/gds/dac_unit.gds build/gds/dac_unit.json &: cells/dac_unit.py design/dac.toml
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r cells/dac_unit.py -rd design=design/dac.toml -rd out=build/gds
+build/gds/dac_unit.gds build/gds/dac_unit.json &: cells/dac_unit.py build/horim/sizes.json
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r cells/dac_unit.py -rd sizes=build/horim/sizes.json -rd out=build/gds
 
-build/gds/dac_array.gds: build/gds/dac_unit.gds build/gds/dac_unit.json design/dac.toml $(HORIM)
+build/gds/dac_array.gds: build/gds/dac_unit.gds build/gds/dac_unit.json build/horim/sizes.json design/dac.toml $(HORIM)
 	$(HORIM) tile
 
-build/netlist/dac_array.spice: design/dac.toml $(HORIM)
+build/netlist/dac_array.spice: build/horim/sizes.json design/dac.toml $(HORIM)
 	$(HORIM) netlist
 
 # ---------------------------------------------------------------------------
@@ -34,6 +44,7 @@ build/netlist/dac_array.spice: design/dac.toml $(HORIM)
 
 test: all
 	cargo test --release --locked
+	$(HORIM) check tables
 	$(HORIM) check centroid build/gds/dac_array.gds
 	$(HORIM) check guard-ring build/gds/dac_array.gds
 	signoff run signoff/cm_control.toml
@@ -59,7 +70,7 @@ unit-sizes:
 	for design in tests/cases/dac_sizes/*.toml; do \
 	    name=$$(basename $$design .toml); out=$(SIZES_DIR)/$$name; \
 	    rm -rf $$out; \
-	    KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r cells/dac_unit.py -rd design=$$design -rd out=$$out \
+	    KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r cells/dac_unit.py -rd sizes=$$design -rd out=$$out \
 	        || { echo "$$name: unit script failed"; status=1; continue; }; \
 	    for cell in dac_unit dac_dummy; do \
 	        $(DRC) --path=$$out/dac_unit.gds --topcell=$$cell --run_dir=$$out/$$cell \
@@ -75,3 +86,15 @@ unit-sizes:
 	exit $$status
 
 .PHONY: unit-sizes
+
+# ---------------------------------------------------------------------------
+# Table subset of the unit tests
+# ---------------------------------------------------------------------------
+
+# Rewrites the committed tables in tests/cases/tables/ from subset.toml.
+
+subset-tables: $(HORIM)
+	$(HORIM) tables --grid tests/cases/tables/subset.toml --out build/tables_subset
+	cp build/tables_subset/*.tbl tests/cases/tables/
+
+.PHONY: subset-tables

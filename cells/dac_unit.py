@@ -2,10 +2,11 @@
 # dac_unit.py  DAC unit current source and dummy cells
 # ============================================================================
 #
-# klayout -zz -r cells/dac_unit.py -rd design=design/dac.toml -rd out=build/gds
+# klayout -zz -r cells/dac_unit.py -rd sizes=build/horim/sizes.json -rd out=build/gds
 #
 # Writes dac_unit.gds (cells dac_unit and dac_dummy) and dac_unit.json, the
-# pitch and track grid that `horim tile` reads.
+# pitch and track grid that `horim tile` reads. The sizes come from HORIM's
+# sizes.json, or from a TOML file with [source] and [switch] (size cases).
 
 import json
 import math
@@ -271,8 +272,11 @@ def build(layout, name, design, dummy):
 # Main
 # ---------------------------------------------------------------------------
 
-with open(design, "rb") as handle:
-    targets = tomllib.load(handle)
+with open(sizes, "rb") as handle:
+    if sizes.endswith(".json"):
+        targets = json.load(handle)["dac_unit"]
+    else:
+        targets = tomllib.load(handle)
 
 layout = pya.Layout()
 layout.technology_name = "sg13g2"

@@ -12,16 +12,18 @@ units onto OUT; 8 more units (Ib1) are always on. The LSB sits on the centre
 site and every other group is made of point-symmetric pairs, so that every
 group has its centroid on the centre site by construction.
 
-Each unit is a current source and a series switch, both sg13_lv_pmos. The
-sizes below come from design/dac.toml. They are set by hand in this release
-and are replaced by the table-based sizing that comes with the gm/ID tables.
+Each unit is a current source and a series switch, both sg13_lv_pmos.
+``horim size`` sizes both from the gm/ID tables (Section 6) and writes them
+to build/horim/sizes.json, from which the unit script, the tiler and the
+netlist writer take them. The sizes of the run of 2026-12-20 are given
+below.
 
 .. table:: Unit devices
 
    ==============  ======  ======  ========  ==========================
    Device          W (um)  L (um)  Fingers   Terminals
    ==============  ======  ======  ========  ==========================
-   Current source  2.0     2.0     2         D = MID, G = VB, S = B = VDD
+   Current source  0.5     2.0     1         D = MID, G = VB, S = B = VDD
    Switch          0.5     0.13    1         D = OUT, G = SWNk, S = MID
    ==============  ======  ======  ========  ==========================
 
@@ -67,7 +69,7 @@ of its pairs placed so far, so that every group spreads over every radius.
 =========
 
 The unit cell is drawn by cells/dac_unit.py from the kit's SG13_dev ``pmos``
-PCell. It is 8.37 um wide and 7.21 um high. The devices sit in the lower part
+PCell. With the sizes above it is 5.99 um wide and 7.21 um high. The devices sit in the lower part
 of the cell; nine horizontal Metal2 tracks run above them and abut from cell
 to cell. The tracks and their heights in the cell are given below.
 
@@ -96,8 +98,8 @@ to a tie, and the array is 92 um wide. The array is then surrounded by an
 n-well tie ring (0.6 um outside the units) and a substrate ring of Activ,
 pSD, Cont and Metal1 (2.4 um outside). Row tracks carry VDD onto the well
 tie ring and VSS onto the substrate ring at both ends, and VB and SWN0 to
-SWN5 to Metal3 buses on the left. The cell measures 103.97 um x 86.41 um
-(``horim tile``), and 9003 um2 by the sign-off figure ``dac_array.area_um2``.
+SWN5 to Metal3 buses on the left. The cell measures 77.79 um x 86.41 um
+(``horim tile``), and 6738 um2 by the sign-off figure ``dac_array.area_um2``.
 
 The unit script must draw any size on the 10 nm grid with fingers of 0.3 um
 or more, because the table-based sizing will choose the sizes. Eleven size
@@ -143,23 +145,74 @@ the first run had no faults listed and ran alone.
    faults                 110
    =====  ==============  ==========================
 
-6. Unit mismatch
-================
+6. Unit sizing
+==============
 
 The binary step from code 31 to 32 switches 32 units on and 31 off, so its
 spread is sqrt(63) times the unit's. Every step stays positive at 3 sigma
-when 3 sqrt(63) sigma(I)/I is below 1. studies/dac/unit_mismatch.py places
-200 units under one diode with the kit's mismatch models (seed 11, 0.7 uA,
-output at 0.6 V, 27 C) and gives the figures below (run of 2026-12-20).
+when 3 sqrt(63) sigma(I)/I is below 1, and design/dac.toml asks for 0.5 or
+less. ``horim size`` sizes the unit from the sg13_lv_pmos tables for the
+targets of design/dac.toml, which are listed below.
 
-.. table:: Unit current spread
+.. table:: Unit targets
+
+   ==============================  ====================================
+   Target                          Value
+   ==============================  ====================================
+   Unit current Iu                 0.7 uA
+   3 sqrt(63) sigma(I)/I           0.5 or less
+   OUT level, highest              0.85 V (compliance of the array)
+   Source VSD above VDsat          50 mV or more, every corner
+   Switch drop at Iu               20 mV or less, every corner
+   Candidates                      gm/ID 6 to 12, L 0.5 to 4 um,
+                                   finger width 0.5 to 2 um
+   ==============================  ====================================
+
+For each candidate the source is sized at tt 27 C for the target gm/ID at a
+VSD of 1.2 V less the highest OUT level and the switch drop, with the finger
+count rounded to carry Iu. Its current mismatch is taken from the kit's
+mismatch library (sg13g2_moslv_mismatch.lib, read by HORIM): sigma(I)/I is
+the root sum of (gm/ID A_VT)^2 / WL, A_mu^2 / WL, (dW / W)^2 and
+(dL / L)^2, with A_VT = 2.2 mV um, A_mu = 0.33 % um, dW = 4 nm and
+dL = 2 nm for sg13_lv_pmos. At every corner of cornerMOSlv and at -40, 27
+and 125 C, the unit is biased for Iu (its gate comes from a diode of the
+bias) and its VSD is compared with the model's VDsat. The switch is the
+narrowest finger whose on-resistance at the lowest tabulated VDS, with its
+gate at VSS and its source at the highest OUT level, keeps the drop within
+its limit. Of the candidates that meet every target, the one with the
+smallest gate area is chosen, and on equal area the one with the larger
+saturation margin. A routine that finds none fails and prints every
+candidate with its reason. build/horim/size_report.txt holds the whole
+report. The chosen unit of the run of 2026-12-20 is given below.
+
+.. table:: Chosen unit
+
+   ===============================  ===============================
+   Figure                           Value
+   ===============================  ===============================
+   Source                           0.5 um / 2 um, one finger
+   gm/ID at tt 27 C                 7.84
+   sigma(I)/I, predicted            1.93 %
+   3 sqrt(63) sigma(I)/I            0.46
+   Worst saturation margin          70 mV (ss 125 C)
+   Switch                           0.5 um / 0.13 um, one finger
+   Worst switch drop                8.5 mV (ss -40 C)
+   ===============================  ===============================
+
+The prediction of sigma(I)/I was compared with a second simulation.
+studies/dac/unit_mismatch.py places 200 units of the chosen size under one
+diode with the kit's mismatch models (seed 11, 0.7 uA, OUT at 0.85 V,
+27 C). Its figures of the run of 2026-12-20 are given below; at tt they lie
+3 % below the prediction, inside the spread of a 200-sample estimate.
+
+.. table:: Unit current spread, Monte Carlo
 
    ======  ===========  ==============  ====================
    Corner  Iu (uA)      sigma(I)/I (%)  3 sqrt(63) sigma/I
    ======  ===========  ==============  ====================
-   tt      0.720        1.58            0.38
-   ss      0.707        1.49            0.36
-   ff      0.709        1.44            0.34
+   tt      0.690        1.88            0.45
+   ss      0.670        1.78            0.42
+   ff      0.677        1.91            0.45
    ======  ===========  ==============  ====================
 
 This is a study of the unit alone. The Monte Carlo bench of the smallest Gm

@@ -74,8 +74,10 @@ The serious findings are listed in the following table.
        leakage, with an absurd width) and none above it.
      - The lookup inverts only the branch above the peak and fails, naming
        corner and device, above it.
-     - Not built yet: unit cases on both branches and above the peak
-       (``horim:tables``, ``horim:interpolation``).
+     - The unit tests ``gm_id_lookup_takes_the_branch_above_the_peak``,
+       ``a_gm_id_target_just_above_the_peak_fails_and_names_the_device`` and
+       ``a_gm_id_target_below_the_top_of_the_grid_fails`` on the committed
+       table subset (horim/tests/tables.rs, doc/tables.rst).
    * - S7
      - Bias-derived currents scale as 1 / (R_B gm/ID), 1.46 times their tt
        value at ff 125 C, so a 296 uA budget at tt becomes 364 uA.
@@ -115,14 +117,18 @@ The moderate findings are listed in the following table.
        0.4 V table axis.
      - VSB axis 0 to 1.2 V; a lookup outside the grid fails; check points at
        high VSB.
-     - Not built yet (``horim:tables``, ``horim:interpolation``).
+     - The VSB axis of ``horim tables`` runs to 1.2 V; the unit tests
+       ``values_just_outside_the_grid_fail`` and
+       ``lookups_just_outside_the_subset_grid_fail``; ``horim check tables``
+       holds points at VSB of 0.9 V to 1.15 V (doc/tables.rst).
    * - M3
      - The kit's cards do not scale with finger width (0.455 V against
        0.535 V of VGS for the same 24 um PMOS in 3 fingers or one).
      - Finger width is a table axis; sizing picks a tabulated finger width
        and the netlist writer uses it.
-     - Not built yet (``horim:tables``). The DAC netlist already writes the
-       finger count of design/dac.toml, which the layout draws.
+     - Finger width is a table axis; ``horim size`` picks a tabulated finger
+       width and a finger count for the DAC unit, and the netlist writer and
+       the unit script take both from build/horim/sizes.json.
    * - M4
      - A_EA = gm RL ignores gds; at gm/ID 15 and L = 0.5 um the gain is 16 %
        below the formula.
@@ -195,12 +201,14 @@ adds is kept with the part it concerns.
      - DAC monotonicity is simulated without mismatch, and the units have
        no matching budget. The step from code 31 to 32 has a spread of
        sqrt(63) unit sigmas.
-     - Holds for the plan. The present unit (2 um / 2 um in 2 fingers)
-       gives sigma(I)/I of 1.58 % at tt, so 3 sqrt(63) sigma/I is 0.38
-       (doc/dac_array.rst, Section 6).
-     - Rule: HORIM sizes the unit for 3 sqrt(63) sigma(I)/I below 1
-       (``horim:size:dac_unit``), and an own Monte Carlo bench of the
-       smallest Gm step runs on the ``cm_adjust`` schematic
+     - Holds for the plan. The hand-sized unit of the first release
+       (2 um / 2 um in 2 fingers) gave sigma(I)/I of 1.58 % at tt, so
+       3 sqrt(63) sigma/I was 0.38 (a Monte Carlo study of 200 units).
+     - Rule: HORIM sizes the unit for 3 sqrt(63) sigma(I)/I below 1. Done:
+       ``horim size`` asks for 0.5 or less and gives 0.46, and a Monte Carlo
+       study of 200 units gives 0.45 at tt (doc/dac_array.rst, Section 6).
+       The own Monte Carlo bench of the smallest Gm step on the
+       ``cm_adjust`` schematic is not built yet
        (``horim:review:dac_step_mc``).
    * - R6
      - The run budget counts offset samples at one corner, while the row

@@ -1,4 +1,4 @@
-* dac_array.spice  written by `horim netlist` from design/dac.toml; do not edit
+* dac_array.spice  written by `horim netlist` from build/horim/sizes.json and design/dac.toml; do not edit
 
 .subckt dac_array VDD VSS VB OUT SWN0 SWN1 SWN2 SWN3 SWN4 SWN5
 Xr00c00 VDD dac_dummy
@@ -125,11 +125,11 @@ Xr10c10 VDD dac_dummy
 .ends dac_array
 
 .subckt dac_unit OUT SW VB VDD
-XMsource MID VB VDD VDD sg13_lv_pmos w=2u l=2u ng=2
+XMsource MID VB VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1
 XMswitch OUT SW MID VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 .ends dac_unit
 
 .subckt dac_dummy VDD
-XMsource VDD VDD VDD VDD sg13_lv_pmos w=2u l=2u ng=2
+XMsource VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1
 XMswitch VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 .ends dac_dummy

@@ -8,7 +8,7 @@ use serde::Deserialize;
 
 use crate::Error;
 
-#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[derive(Clone, Debug, Deserialize, serde::Serialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct Device {
     pub w: f64,
@@ -25,12 +25,53 @@ pub struct ArrayTargets {
     pub ring: usize,
 }
 
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct UnitTargets {
+    pub current_ua: f64,
+    pub gm_id: Vec<f64>,
+    pub lengths: Vec<f64>,
+    pub finger_widths: Vec<f64>,
+    pub step_3sigma_max: f64,
+    pub sat_margin_min: f64,
+    pub out_max: f64,
+}
+
+#[derive(Clone, Debug, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct SwitchTargets {
+    pub l: f64,
+    pub finger_widths: Vec<f64>,
+    pub drop_max: f64,
+}
+
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct DacTargets {
+    pub unit: UnitTargets,
+    pub switch: SwitchTargets,
+    pub array: ArrayTargets,
+}
+
+/// The sized DAC unit, as `horim size` writes it.
+#[derive(Clone, Debug, Deserialize, serde::Serialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct DacUnitSizes {
     pub source: Device,
     pub switch: Device,
-    pub array: ArrayTargets,
+    pub current_ua: f64,
+    pub gm_id: f64,
+    pub sigma_pct: f64,
+    pub step_3sigma: f64,
+    pub worst_sat_margin: f64,
+    pub worst_switch_drop: f64,
+}
+
+#[derive(Clone, Debug, Deserialize, serde::Serialize)]
+#[serde(deny_unknown_fields)]
+pub struct Sizes {
+    pub generator: String,
+    pub dac_unit: DacUnitSizes,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -69,13 +110,33 @@ impl UnitGrid {
 pub fn read_dac(path: &Path) -> Result<DacTargets, Error> {
     let text = std::fs::read_to_string(path).map_err(|e| Error::from(format!("{}: {}", path.display(), e)))?;
     let targets: DacTargets = toml::from_str(&text).map_err(|e| Error::from(format!("{}: {}", path.display(), e)))?;
-    for (name, device) in [("source", &targets.source), ("switch", &targets.switch)] {
-        let finger = device.w / device.ng.max(1) as f64;
-        if device.ng == 0 || finger < 0.3 || device.l < 0.13 {
-            return Err(format!("{}: {} needs ng of 1 or more, fingers of 0.3 um or more and L of 0.13 um or more", path.display(), name).into());
-        }
+    let unit = &targets.unit;
+    if unit.gm_id.is_empty() || unit.lengths.is_empty() || unit.finger_widths.is_empty() || targets.switch.finger_widths.is_empty() {
+        return Err(format!("{}: every candidate list needs one entry or more", path.display()).into());
+    }
+    if unit.current_ua <= 0.0 || unit.step_3sigma_max <= 0.0 || targets.switch.drop_max <= 0.0 || unit.out_max <= 0.0 {
+        return Err(format!("{}: current, step, drop and OUT limits must be positive", path.display()).into());
     }
     Ok(targets)
+}
+
+/// Checks that a device can be drawn: fingers of 0.3 um or more and L of
+/// 0.13 um or more.
+pub fn check_device(name: &str, device: &Device) -> Result<(), Error> {
+    let finger = device.w / device.ng.max(1) as f64;
+    if device.ng == 0 || finger < 0.3 || device.l < 0.13 {
+        return Err(format!("{} needs ng of 1 or more, fingers of 0.3 um or more and L of 0.13 um or more", name).into());
+    }
+    Ok(())
+}
+
+pub fn read_sizes(path: &Path) -> Result<Sizes, Error> {
+    let text = std::fs::read_to_string(path).map_err(|e| Error::from(format!("{}: {}", path.display(), e)))?;
+    let sizes: Sizes = serde_json::from_str(&text).map_err(|e| Error::from(format!("{}: {}", path.display(), e)))?;
+    for (name, device) in [("source", &sizes.dac_unit.source), ("switch", &sizes.dac_unit.switch)] {
+        check_device(name, device).map_err(|e| Error::from(format!("{}: {}", path.display(), e)))?;
+    }
+    Ok(sizes)
 }
 
 pub fn read_grid(path: &Path) -> Result<UnitGrid, Error> {
@@ -87,30 +148,32 @@ pub fn read_grid(path: &Path) -> Result<UnitGrid, Error> {
 mod tests {
     use super::*;
 
-    fn write(name: &str, source: &str) -> std::path::PathBuf {
-        let path = std::env::temp_dir().join(format!("horim_design_{}_{}.toml", std::process::id(), name));
-        let text = format!(
-            "[source]\n{}\n[switch]\nw = 0.5\nl = 0.13\nng = 1\n[array]\nbits = 6\nalways_on = 8\ncore = 9\nring = 1\n",
-            source
-        );
-        std::fs::write(&path, text).unwrap();
-        path
+    fn device(w: f64, l: f64, ng: u32) -> Device {
+        Device { w, l, ng }
     }
 
     #[test]
     fn fingers_at_the_limit_pass_and_just_below_fail() {
-        assert!(read_dac(&write("finger_030", "w = 0.6\nl = 2.0\nng = 2")).is_ok());
-        let error = read_dac(&write("finger_029", "w = 0.58\nl = 2.0\nng = 2")).unwrap_err();
+        assert!(check_device("source", &device(0.6, 2.0, 2)).is_ok());
+        let error = check_device("source", &device(0.58, 2.0, 2)).unwrap_err();
         assert!(error.0.contains("fingers of 0.3 um or more"), "{}", error);
-        assert!(read_dac(&write("length_012", "w = 2.0\nl = 0.12\nng = 2")).is_err());
-        assert!(read_dac(&write("no_fingers", "w = 2.0\nl = 2.0\nng = 0")).is_err());
+        assert!(check_device("source", &device(2.0, 0.12, 2)).is_err());
+        assert!(check_device("source", &device(2.0, 2.0, 0)).is_err());
     }
 
     #[test]
     fn missing_and_garbled_targets_fail() {
+        let path = std::env::temp_dir().join(format!("horim_design_{}.toml", std::process::id()));
         assert!(read_dac(Path::new("no/such/dac.toml")).is_err());
-        assert!(read_dac(&write("garbled", "w = two")).is_err());
-        assert!(read_dac(&write("unknown_key", "w = 2.0\nl = 2.0\nng = 2\nwidth = 3")).is_err());
+        std::fs::write(&path, "[unit]\ncurrent_ua = \"two\"\n").unwrap();
+        assert!(read_dac(&path).is_err());
+        assert!(read_dac(Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/../design/dac.toml"))).is_ok());
+        let text = std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/../design/dac.toml")).unwrap();
+        std::fs::write(&path, text.replace("[array]", "[array]\nwidth = 3")).unwrap();
+        assert!(read_dac(&path).is_err());
+        std::fs::write(&path, text.replace("lengths         = [0.5, 1, 2, 4]", "lengths = []")).unwrap();
+        assert!(read_dac(&path).unwrap_err().0.contains("candidate"));
         assert!(read_grid(Path::new("no/such/grid.json")).is_err());
+        assert!(read_sizes(Path::new("no/such/sizes.json")).is_err());
     }
 }

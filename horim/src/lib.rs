@@ -7,6 +7,11 @@ pub mod design;
 pub mod layout;
 pub mod netlist;
 pub mod placement;
+pub mod size;
+pub mod spice;
+pub mod sweep;
+pub mod table;
+pub mod table_check;
 pub mod tile;
 
 use std::fmt;

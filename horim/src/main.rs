@@ -5,17 +5,22 @@
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-use horim::{check, design, netlist, placement, tile, Error};
+use horim::{check, design, netlist, placement, size, spice, sweep, table_check, tile, Error};
 
 const USAGE: &str = "usage:
-  horim tile [--design FILE] [--unit GDS] [--grid JSON] [--out GDS]
-  horim netlist [--design FILE] [--out DIR]
+  horim tables [--grid FILE] [--out DIR] [--jobs N]
+  horim size [--design FILE] [--tables DIR] [--out DIR]
+  horim tile [--design FILE] [--sizes JSON] [--unit GDS] [--grid JSON] [--out GDS]
+  horim netlist [--design FILE] [--sizes JSON] [--out DIR]
   horim place [--design FILE]
   horim check centroid GDS
-  horim check guard-ring GDS";
+  horim check guard-ring GDS
+  horim check tables [--points FILE] [--tables DIR]";
 
 struct Options {
     design: PathBuf,
+    sizes: PathBuf,
+    tables: PathBuf,
     unit: PathBuf,
     grid: PathBuf,
     out: Option<PathBuf>,
@@ -24,6 +29,8 @@ struct Options {
 fn options(args: &[String]) -> Result<Options, Error> {
     let mut options = Options {
         design: PathBuf::from("design/dac.toml"),
+        sizes: PathBuf::from("build/horim/sizes.json"),
+        tables: PathBuf::from("build/tables"),
         unit: PathBuf::from("build/gds/dac_unit.gds"),
         grid: PathBuf::from("build/gds/dac_unit.json"),
         out: None,
@@ -33,6 +40,8 @@ fn options(args: &[String]) -> Result<Options, Error> {
         let value = rest.next().ok_or_else(|| Error::from(format!("{} needs a value\n{}", flag, USAGE)))?;
         match flag.as_str() {
             "--design" => options.design = PathBuf::from(value),
+            "--sizes" => options.sizes = PathBuf::from(value),
+            "--tables" => options.tables = PathBuf::from(value),
             "--unit" => options.unit = PathBuf::from(value),
             "--grid" => options.grid = PathBuf::from(value),
             "--out" => options.out = Some(PathBuf::from(value)),
@@ -48,27 +57,77 @@ fn run(args: &[String]) -> Result<String, Error> {
         ["tile", ..] => {
             let options = options(&args[1..])?;
             let targets = design::read_dac(&options.design)?;
+            let sizes = design::read_sizes(&options.sizes)?;
             let grid = design::read_grid(&options.grid)?;
             let placement = placement::place(&targets.array)?;
-            let array = tile::tile(&options.unit, &grid, &targets, &placement)?;
+            let array = tile::tile(&options.unit, &grid, &sizes.dac_unit, &placement)?;
             let out = options.out.unwrap_or_else(|| PathBuf::from("build/gds/dac_array.gds"));
             create_parent(&out)?;
             array.library.save(&out).map_err(|e| Error::from(format!("{}: {}", out.display(), e)))?;
             Ok(format!("tile: {} ({:.2} x {:.2} um)", out.display(), array.width, array.height))
         }
+        ["size", ..] => {
+            let options = options(&args[1..])?;
+            let targets = design::read_dac(&options.design)?;
+            let tables = size::Tables::load(&options.tables)?;
+            let kit = spice::Kit::find(&tables.tables[0].kit)?;
+            let mismatch = size::Mismatch::from_kit(&kit)?;
+            let (dac_unit, report) = size::size_dac_unit(&targets, &tables, &mismatch)?;
+            let sizes = design::Sizes { generator: format!("written by `horim size` from {} and {}", options.design.display(), options.tables.display()), dac_unit };
+            let out = options.out.unwrap_or_else(|| PathBuf::from("build/horim"));
+            std::fs::create_dir_all(&out).map_err(|e| Error::from(format!("{}: {}", out.display(), e)))?;
+            let json = serde_json::to_string_pretty(&sizes).map_err(|e| Error::from(e.to_string()))? + "\n";
+            std::fs::write(out.join("sizes.json"), json).map_err(|e| Error::from(format!("{}: {}", out.display(), e)))?;
+            std::fs::write(out.join("size_report.txt"), format!("{}\n", report)).map_err(|e| Error::from(format!("{}: {}", out.display(), e)))?;
+            Ok(format!("{}\nsize: {}", report, out.join("sizes.json").display()))
+        }
+        ["tables", ..] => {
+            let mut grid = PathBuf::from("design/tables.toml");
+            let mut out = PathBuf::from("build/tables");
+            let mut jobs = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
+            let mut rest = args[1..].iter();
+            while let Some(flag) = rest.next() {
+                let value = rest.next().ok_or_else(|| Error::from(format!("{} needs a value\n{}", flag, USAGE)))?;
+                match flag.as_str() {
+                    "--grid" => grid = PathBuf::from(value),
+                    "--out" => out = PathBuf::from(value),
+                    "--jobs" => jobs = value.parse().map_err(|_| Error::from(format!("--jobs {}: not a count", value)))?,
+                    _ => return Err(format!("unknown option {}\n{}", flag, USAGE).into()),
+                }
+            }
+            let start = std::time::Instant::now();
+            let written = sweep::build(&grid, &out, jobs)?;
+            let names: Vec<String> = written.iter().map(|p| p.display().to_string()).collect();
+            Ok(format!("tables: {} tables in {:.1} s on {} jobs\n  {}", written.len(), start.elapsed().as_secs_f64(), jobs, names.join("\n  ")))
+        }
         ["netlist", ..] => {
             let options = options(&args[1..])?;
             let targets = design::read_dac(&options.design)?;
+            let sizes = design::read_sizes(&options.sizes)?;
             let placement = placement::place(&targets.array)?;
             let out = options.out.unwrap_or_else(|| PathBuf::from("build/netlist")).join("dac_array.spice");
             create_parent(&out)?;
-            std::fs::write(&out, netlist::dac_array(&targets, &placement)).map_err(|e| Error::from(format!("{}: {}", out.display(), e)))?;
+            std::fs::write(&out, netlist::dac_array(&sizes.dac_unit, &placement)).map_err(|e| Error::from(format!("{}: {}", out.display(), e)))?;
             Ok(format!("netlist: {}", out.display()))
         }
         ["place", ..] => {
             let options = options(&args[1..])?;
             let targets = design::read_dac(&options.design)?;
             Ok(placement::map(&placement::place(&targets.array)?))
+        }
+        ["check", "tables"] => {
+            let mut points = PathBuf::from("tests/cases/tables/check_points.toml");
+            let mut tables = PathBuf::from("build/tables");
+            let mut rest = args[2..].iter();
+            while let Some(flag) = rest.next() {
+                let value = rest.next().ok_or_else(|| Error::from(format!("{} needs a value\n{}", flag, USAGE)))?;
+                match flag.as_str() {
+                    "--points" => points = PathBuf::from(value),
+                    "--tables" => tables = PathBuf::from(value),
+                    _ => return Err(format!("unknown option {}\n{}", flag, USAGE).into()),
+                }
+            }
+            table_check::check(&points, &tables, &tables)
         }
         ["check", "centroid"] | ["check", "guard-ring"] => {
             let path = args.get(2).ok_or_else(|| Error::from(format!("check {} needs a GDS file\n{}", args[1], USAGE)))?;

@@ -2,7 +2,7 @@
 // netlist.rs  SPICE schematics written from the sizes and the placement
 // ============================================================================
 
-use crate::design::{DacTargets, Device};
+use crate::design::{DacUnitSizes, Device};
 use crate::placement::Placement;
 
 pub const DAC_PORTS: [&str; 10] = ["VDD", "VSS", "VB", "OUT", "SWN0", "SWN1", "SWN2", "SWN3", "SWN4", "SWN5"];
@@ -13,9 +13,9 @@ fn pmos(name: &str, drain: &str, gate: &str, source: &str, bulk: &str, device: &
 
 /// The DAC array schematic. Unit instances are named after their site
 /// (row, column from the lower left), so that a site can be found in both views.
-pub fn dac_array(targets: &DacTargets, placement: &Placement) -> String {
+pub fn dac_array(sizes: &DacUnitSizes, placement: &Placement) -> String {
     let mut text = String::new();
-    text.push_str("* dac_array.spice  written by `horim netlist` from design/dac.toml; do not edit\n\n");
+    text.push_str("* dac_array.spice  written by `horim netlist` from build/horim/sizes.json and design/dac.toml; do not edit\n\n");
 
     text.push_str(&format!(".subckt dac_array {}\n", DAC_PORTS.join(" ")));
     for site in &placement.sites {
@@ -28,13 +28,13 @@ pub fn dac_array(targets: &DacTargets, placement: &Placement) -> String {
     text.push_str(".ends dac_array\n\n");
 
     text.push_str(".subckt dac_unit OUT SW VB VDD\n");
-    text.push_str(&pmos("XMsource", "MID", "VB", "VDD", "VDD", &targets.source));
-    text.push_str(&pmos("XMswitch", "OUT", "SW", "MID", "VDD", &targets.switch));
+    text.push_str(&pmos("XMsource", "MID", "VB", "VDD", "VDD", &sizes.source));
+    text.push_str(&pmos("XMswitch", "OUT", "SW", "MID", "VDD", &sizes.switch));
     text.push_str(".ends dac_unit\n\n");
 
     text.push_str(".subckt dac_dummy VDD\n");
-    text.push_str(&pmos("XMsource", "VDD", "VDD", "VDD", "VDD", &targets.source));
-    text.push_str(&pmos("XMswitch", "VDD", "VDD", "VDD", "VDD", &targets.switch));
+    text.push_str(&pmos("XMsource", "VDD", "VDD", "VDD", "VDD", &sizes.source));
+    text.push_str(&pmos("XMswitch", "VDD", "VDD", "VDD", "VDD", &sizes.switch));
     text.push_str(".ends dac_dummy\n");
     text
 }
@@ -43,20 +43,28 @@ pub fn dac_array(targets: &DacTargets, placement: &Placement) -> String {
 mod tests {
     use super::*;
     use crate::design::ArrayTargets;
-    use crate::placement::place;
+    use crate::placement::{place, Placement};
 
-    fn targets() -> DacTargets {
-        DacTargets {
+    fn sizes() -> DacUnitSizes {
+        DacUnitSizes {
             source: Device { w: 2.0, l: 2.0, ng: 2 },
             switch: Device { w: 0.5, l: 0.13, ng: 1 },
-            array: ArrayTargets { bits: 6, always_on: 8, core: 9, ring: 1 },
+            current_ua: 0.7,
+            gm_id: 8.0,
+            sigma_pct: 1.0,
+            step_3sigma: 0.25,
+            worst_sat_margin: 0.1,
+            worst_switch_drop: 0.001,
         }
+    }
+
+    fn placement() -> Placement {
+        place(&ArrayTargets { bits: 6, always_on: 8, core: 9, ring: 1 }).unwrap()
     }
 
     #[test]
     fn every_bit_line_drives_its_weight() {
-        let targets = targets();
-        let text = dac_array(&targets, &place(&targets.array).unwrap());
+        let text = dac_array(&sizes(), &placement());
         for k in 0..6 {
             let count = text.lines().filter(|l| l.starts_with('X') && l.contains(&format!(" SWN{} ", k))).count();
             assert_eq!(count, 1 << k, "SWN{}", k);
@@ -68,14 +76,14 @@ mod tests {
 
     #[test]
     fn sizes_are_written_in_microns() {
-        let text = dac_array(&targets(), &place(&targets().array).unwrap());
+        let text = dac_array(&sizes(), &placement());
         assert!(text.contains("XMsource MID VB VDD VDD sg13_lv_pmos w=2u l=2u ng=2"));
         assert!(text.contains("XMswitch OUT SW MID VDD sg13_lv_pmos w=0.5u l=0.13u ng=1"));
     }
 
     #[test]
     fn first_line_names_the_generator() {
-        let text = dac_array(&targets(), &place(&targets().array).unwrap());
+        let text = dac_array(&sizes(), &placement());
         assert!(text.lines().next().unwrap().contains("horim netlist"));
     }
 }

@@ -7,7 +7,7 @@ use std::path::Path;
 
 use gds21::GdsLibrary;
 
-use crate::design::{DacTargets, UnitGrid};
+use crate::design::{DacUnitSizes, UnitGrid};
 use crate::layout::*;
 use crate::placement::{Group, Placement};
 use crate::Error;
@@ -38,15 +38,15 @@ pub struct Array {
     pub height: f64,
 }
 
-pub fn tile(unit_gds: &Path, grid: &UnitGrid, targets: &DacTargets, placement: &Placement) -> Result<Array, Error> {
+pub fn tile(unit_gds: &Path, grid: &UnitGrid, sizes: &DacUnitSizes, placement: &Placement) -> Result<Array, Error> {
     let units = load(unit_gds)?;
     for name in [&grid.unit, &grid.dummy] {
         if !units.structs.iter().any(|c| &c.name == name) {
             return Err(format!("{}: no cell {}", unit_gds.display(), name).into());
         }
     }
-    if grid.source != targets.source || grid.switch != targets.switch {
-        return Err(format!("{}: the unit was drawn for other device sizes than the design targets; rebuild it", unit_gds.display()).into());
+    if grid.source != sizes.source || grid.switch != sizes.switch {
+        return Err(format!("{}: the unit was drawn for other device sizes than HORIM's sizes; rebuild it", unit_gds.display()).into());
     }
     let dates = units.structs[0].dates.clone();
     let mut library = GdsLibrary::new("dac_array");

@@ -5,8 +5,10 @@
 # python3 studies/dac/unit_mismatch.py RUNDIR [corner]
 #
 # Writes RUNDIR/unit_mismatch.sp (200 units under one diode, kit mismatch
-# models) from design/dac.toml, runs ngspice and prints the figures.
+# models) from build/horim/sizes.json and design/dac.toml, runs ngspice and
+# prints the figures.
 
+import json
 import os
 import shutil
 import subprocess
@@ -15,13 +17,15 @@ import tomllib
 
 UNITS = 200
 SEED = 11
-UNIT_CURRENT = "0.7u"
-OUTPUT_LEVEL = 0.6
 
 run = sys.argv[1]
 corner = sys.argv[2] if len(sys.argv) > 2 else "tt"
 with open("design/dac.toml", "rb") as handle:
-    design = tomllib.load(handle)
+    targets = tomllib.load(handle)
+with open("build/horim/sizes.json", "rb") as handle:
+    design = json.load(handle)["dac_unit"]
+unit_current = f"{targets['unit']['current_ua']}u"
+output_level = targets["unit"]["out_max"]
 
 
 def device(section):
@@ -39,8 +43,8 @@ lines = [
     f"* unit_mismatch.sp  {UNITS} DAC units, written by studies/dac/unit_mismatch.py",
     f".lib cornerMOSlv.lib mos_{corner}_mismatch",
     "vdd vdd 0 1.2",
-    f"vout out 0 {OUTPUT_LEVEL}",
-    f"ibias vb 0 {UNIT_CURRENT}",
+    f"vout out 0 {output_level}",
+    f"ibias vb 0 {unit_current}",
     f"xdiode vb vb vdd vdd sg13_lv_pmos {source}",
 ]
 for k in range(UNITS):

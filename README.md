@@ -8,11 +8,14 @@ amplifier and a CM adjust Gm stage whose tail comes from a 6-bit
 common-centroid current DAC. It drives the gate of M_IFF in stage N+1. A
 sub-1 V current-mode reference is the neighbour block.
 
-This release holds the DAC unit cell and its 11 x 11 common-centroid array:
-the unit layout (KLayout Python on the kit's PCells), the tiler and netlist
-writer in Rust (`horim tile`, `horim netlist`), and the array's own layout
-checks (`horim check centroid`, `horim check guard-ring`). What is not built
-yet is listed in signoff/pending.
+This release holds the gm/ID and rppd tables that HORIM builds with ngspice
+from the kit's models (`horim tables`, checked against direct points by
+`horim check tables`), the table-based sizing of the DAC unit (`horim size`),
+and the DAC unit cell with its 11 x 11 common-centroid array: the unit
+layout (KLayout Python on the kit's PCells), the tiler and netlist writer in
+Rust (`horim tile`, `horim netlist`), and the array's own layout checks
+(`horim check centroid`, `horim check guard-ring`). What is not built yet is
+listed in signoff/pending.
 
 ## Set-up and use
 
@@ -20,12 +23,13 @@ Two commands do all set-up on a fresh machine, from the project's root:
 
 | Command | Does |
 |---|---|
-| `make` | builds HORIM, the unit cells, the array GDS and the netlists into build/ |
-| `make test` | runs HORIM's tests, the own layout checks and `signoff run signoff/cm_control.toml` |
+| `make` | builds HORIM, the tables, the sizes, the unit cells, the array GDS and the netlists into build/ |
+| `make test` | runs HORIM's tests, the table check, the own layout checks and `signoff run signoff/cm_control.toml` |
 
 `make unit-sizes` draws the DAC unit for every size case in
 tests/cases/dac_sizes/ and runs the kit's DRC on each (slow, not part of
-`make test`).
+`make test`). `make subset-tables` rewrites the small tables of the unit
+tests in tests/cases/tables/.
 
 CI runs `.ci/run`, which installs what is missing, calls both commands and
 prints signoff/pending.
@@ -38,7 +42,8 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 The committed schematic netlist/dac_array.spice is written by
 `target/release/horim netlist --out netlist` and must equal the one that
-`make` builds.
+`make` builds. The tables (about 160 MB) are built on every machine and
+never committed; doc/tables.rst describes them.
 
 ## Layout
 
