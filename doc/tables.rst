@@ -152,7 +152,33 @@ on-resistance at the lowest tabulated VDS (0.05 V).
 5. Build speed
 ==============
 
-See the study in Section 5 of this document's run record below.
+The nested sweeps were timed against a per-point loop of the kind that
+common techsweep scripts use: the same devices and bias points, with the
+gate, drain and bulk sources altered in nested ``foreach`` loops, one ``op``
+per bias point and its values appended to a binary raw file.
+studies/tables/per_point.py writes that deck for a grid file, runs it and
+HORIM's own deck for the same grid (written first by ``horim tables --grid
+GRID --out build/study_speed/NAME/nested --jobs 1``) five times each, in
+turn, on one ngspice thread, checks that both decks return every value of
+every point, and prints the median wall times. Both runs of 2026-12-20 on
+this machine (ngspice-45, other work running beside them) are given below.
+
+.. table:: Nested sweeps against a per-point loop
+
+   ===================================  ======  ========  =========  =====
+   Grid                                 Points  Nested    Per point  Ratio
+   ===================================  ======  ========  =========  =====
+   tests/cases/tables/subset.toml       2904    0.338 s   0.871 s    2.6
+   studies/tables/speed_grid.toml       94864   2.395 s   10.533 s   4.4
+   ===================================  ======  ========  =========  =====
+
+The second grid is the tt, 27 C slice of the full grid at two VDS values.
+The small subset is dominated by the start of ngspice and the loading of
+the models, which both decks pay once, so the ratio grows with the size of
+the grid. The per-point deck spends its time in one ``op``, ``write`` and
+``destroy`` a point. Its values agreed with the nested table within the
+rounding of 32-bit floats on the small subset. The build time is a
+benchmark and no test times it.
 
 6. Tests
 ========
