@@ -22,7 +22,9 @@ struct Options {
     sizes: PathBuf,
     tables: PathBuf,
     unit: PathBuf,
-    grid: PathBuf,
+    grid: Option<PathBuf>,
+    points: PathBuf,
+    jobs: usize,
     out: Option<PathBuf>,
 }
 
@@ -32,7 +34,9 @@ fn options(args: &[String]) -> Result<Options, Error> {
         sizes: PathBuf::from("build/horim/sizes.json"),
         tables: PathBuf::from("build/tables"),
         unit: PathBuf::from("build/gds/dac_unit.gds"),
-        grid: PathBuf::from("build/gds/dac_unit.json"),
+        grid: None,
+        points: PathBuf::from("tests/cases/tables/check_points.toml"),
+        jobs: std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1),
         out: None,
     };
     let mut rest = args.iter();
@@ -43,7 +47,9 @@ fn options(args: &[String]) -> Result<Options, Error> {
             "--sizes" => options.sizes = PathBuf::from(value),
             "--tables" => options.tables = PathBuf::from(value),
             "--unit" => options.unit = PathBuf::from(value),
-            "--grid" => options.grid = PathBuf::from(value),
+            "--grid" => options.grid = Some(PathBuf::from(value)),
+            "--points" => options.points = PathBuf::from(value),
+            "--jobs" => options.jobs = value.parse().map_err(|_| Error::from(format!("--jobs {}: not a count", value)))?,
             "--out" => options.out = Some(PathBuf::from(value)),
             _ => return Err(format!("unknown option {}\n{}", flag, USAGE).into()),
         }
@@ -58,7 +64,7 @@ fn run(args: &[String]) -> Result<String, Error> {
             let options = options(&args[1..])?;
             let targets = design::read_dac(&options.design)?;
             let sizes = design::read_sizes(&options.sizes)?;
-            let grid = design::read_grid(&options.grid)?;
+            let grid = design::read_grid(&options.grid.unwrap_or_else(|| PathBuf::from("build/gds/dac_unit.json")))?;
             let placement = placement::place(&targets.array)?;
             let array = tile::tile(&options.unit, &grid, &sizes.dac_unit, &placement)?;
             let out = options.out.unwrap_or_else(|| PathBuf::from("build/gds/dac_array.gds"));
@@ -82,23 +88,13 @@ fn run(args: &[String]) -> Result<String, Error> {
             Ok(format!("{}\nsize: {}", report, out.join("sizes.json").display()))
         }
         ["tables", ..] => {
-            let mut grid = PathBuf::from("design/tables.toml");
-            let mut out = PathBuf::from("build/tables");
-            let mut jobs = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
-            let mut rest = args[1..].iter();
-            while let Some(flag) = rest.next() {
-                let value = rest.next().ok_or_else(|| Error::from(format!("{} needs a value\n{}", flag, USAGE)))?;
-                match flag.as_str() {
-                    "--grid" => grid = PathBuf::from(value),
-                    "--out" => out = PathBuf::from(value),
-                    "--jobs" => jobs = value.parse().map_err(|_| Error::from(format!("--jobs {}: not a count", value)))?,
-                    _ => return Err(format!("unknown option {}\n{}", flag, USAGE).into()),
-                }
-            }
+            let options = options(&args[1..])?;
+            let grid = options.grid.unwrap_or_else(|| PathBuf::from("design/tables.toml"));
+            let out = options.out.unwrap_or_else(|| PathBuf::from("build/tables"));
             let start = std::time::Instant::now();
-            let written = sweep::build(&grid, &out, jobs)?;
+            let written = sweep::build(&grid, &out, options.jobs)?;
             let names: Vec<String> = written.iter().map(|p| p.display().to_string()).collect();
-            Ok(format!("tables: {} tables in {:.1} s on {} jobs\n  {}", written.len(), start.elapsed().as_secs_f64(), jobs, names.join("\n  ")))
+            Ok(format!("tables: {} tables in {:.1} s on {} jobs\n  {}", written.len(), start.elapsed().as_secs_f64(), options.jobs, names.join("\n  ")))
         }
         ["netlist", ..] => {
             let options = options(&args[1..])?;
@@ -116,18 +112,8 @@ fn run(args: &[String]) -> Result<String, Error> {
             Ok(placement::map(&placement::place(&targets.array)?))
         }
         ["check", "tables"] => {
-            let mut points = PathBuf::from("tests/cases/tables/check_points.toml");
-            let mut tables = PathBuf::from("build/tables");
-            let mut rest = args[2..].iter();
-            while let Some(flag) = rest.next() {
-                let value = rest.next().ok_or_else(|| Error::from(format!("{} needs a value\n{}", flag, USAGE)))?;
-                match flag.as_str() {
-                    "--points" => points = PathBuf::from(value),
-                    "--tables" => tables = PathBuf::from(value),
-                    _ => return Err(format!("unknown option {}\n{}", flag, USAGE).into()),
-                }
-            }
-            table_check::check(&points, &tables, &tables)
+            let options = options(&args[2..])?;
+            table_check::check(&options.points, &options.tables, &options.tables)
         }
         ["check", "centroid"] | ["check", "guard-ring"] => {
             let path = args.get(2).ok_or_else(|| Error::from(format!("check {} needs a GDS file\n{}", args[1], USAGE)))?;
