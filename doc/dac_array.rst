@@ -69,9 +69,9 @@ of its pairs placed so far, so that every group spreads over every radius.
 =========
 
 The unit cell is drawn by cells/dac_unit.py from the kit's SG13_dev ``pmos``
-PCell. With the sizes above it is 5.99 um wide and 7.21 um high. The devices sit in the lower part
-of the cell; nine horizontal Metal2 tracks run above them and abut from cell
-to cell. The tracks and their heights in the cell are given below.
+PCell. With the sizes above it is 5.99 um wide and 7.21 um high. The devices
+sit in the lower part of the cell; nine horizontal Metal2 tracks run above
+them and abut from cell to cell. The tracks and their heights in the cell are given below.
 
 .. table:: Unit-cell tracks
 
@@ -92,14 +92,25 @@ that group's track, so a group can be found by cell name in the GDS. The
 switch drain rises on a Via2 to a Metal3 column in each core column; the
 columns meet a Metal2 bar above the array.
 
+Every unit's switch gate runs under all seven selector tracks, and every
+OUT column crosses them. A change of code therefore couples into the switch
+gates of the other groups and into OUT. This is acceptable for a code that
+is static while the block runs.
+
 Every unit has its own n-well tie under the VDD track, because the kit's
 latch-up rule LU.a allows at most 20 um from any p+ diffusion in the n-well
-to a tie, and the array is 92 um wide. The array is then surrounded by an
+to a tie, and the array is 66 um wide. The array is then surrounded by an
 n-well tie ring (0.6 um outside the units) and a substrate ring of Activ,
 pSD, Cont and Metal1 (2.4 um outside). Row tracks carry VDD onto the well
 tie ring and VSS onto the substrate ring at both ends, and VB and SWN0 to
 SWN5 to Metal3 buses on the left. The cell measures 77.79 um x 86.41 um
 (``horim tile``), and 6738 um2 by the sign-off figure ``dac_array.area_um2``.
+
+The array pins lie on three metals and on three sides: VB and SWN0 to SWN5
+on the Metal3 buses at the left, OUT on the Metal2 bar at the top, and VDD
+and VSS on the Metal1 rings. They are not on a routing grid yet. That must
+change before the LEF abstract of ``dac_array`` is written
+(``horim:view:lef``).
 
 The unit script must draw any size on the 10 nm grid with fingers of 0.3 um
 or more, because the table-based sizing will choose the sizes. Eleven size
@@ -114,15 +125,29 @@ test``, and in this form it was run on one case only.
 4. Layout checks
 ================
 
-``horim check centroid`` reads the array GDS, finds every unit by its group
-cell and fails when any group's centroid lies more than 0.1 um from the
-centre of all units. ``horim check guard-ring`` fails when Activ, pSD and
-Metal1 outside the n-well do not form a closed ring around the units, or
-when any point of the ring lies more than 1 um from a contact on it. Both
-print the group or the place that failed.
+``horim check centroid`` reads the array GDS and finds every unit by its
+group cell. It takes the number of bits and of always-on units from
+design/dac.toml, and fails when a group is missing, when a group holds
+another number of units than the design (2^k for bit k, 8 for Ib1), when a
+group is placed that the design does not have, and when any group's
+centroid lies more than 0.1 um from the centre of all units. On a tie it
+names the MSB first, then the lower bits, the always-on units and the
+dummies.
 
-On the built array (``make test``) every group lies 0.0000 um from the centre,
-and the ring is closed with 1010 contacts. The faults centroid_break and
+``horim check guard-ring`` fails when Activ, pSD and Metal1 outside the
+n-well do not form a closed ring around the units, when that ring crosses
+the array, and when two neighbouring contacts on the ring lie more than
+2 um apart. The distance is measured along the centre line of the ring,
+halfway between its outer edge and the edge of the hole it encloses: every
+contact centre is placed on that line and the stretch between neighbours is
+taken along it, corners included. The 2 um limit is the project's own
+choice, so that no point of the ring lies more than 1 um from a contact; the
+kit's latch-up rules (LU.a, LU.b) only ask for a tie within 20 um. Both
+checks print the group or the place that failed.
+
+On the built array (``make test``, run of 2026-12-20) every group lies
+0.0000 um from the centre (b5 is named), and the ring is closed with 864
+contacts, the largest gap 0.600 um along it. The faults centroid_break and
 guard_ring_removed (tests/faults/) are caught by the two checks in
 ``signoff run``.
 

@@ -6,15 +6,19 @@ use std::collections::{BTreeMap, HashMap, VecDeque};
 use std::path::Path;
 
 use crate::layout::*;
+use crate::design::ArrayTargets;
 use crate::placement::Group;
 use crate::Error;
 
 pub const CENTROID_LIMIT_UM: f64 = 0.1;
-pub const CONTACT_REACH_UM: f64 = 1.0;
 
-// Points along the ring are tested this far apart, so a reach is judged to
-// within half of it.
-const RING_SAMPLE_UM: f64 = 0.05;
+// The project's own limit: neighbouring contacts of the substrate ring lie
+// at most 2 um apart along it, so that no point of the ring is more than
+// 1 um from a contact.
+pub const CONTACT_GAP_UM: f64 = 2.0;
+
+// Offsets and gaps closer than this count as equal (drawn on a 1 nm grid).
+const TIE_UM: f64 = 1e-6;
 
 // ---------------------------------------------------------------------------
 // Unit placements
@@ -59,22 +63,27 @@ pub struct GroupCentroid {
     pub offset_um: f64,
 }
 
-/// Distance of every group's centroid from the array centre, worst first on ties by name.
-pub fn centroids(path: &Path) -> Result<Vec<GroupCentroid>, Error> {
+/// Distance of every group's centroid from the array centre. Fails when a
+/// group is missing or holds another number of units than the design.
+pub fn centroids(path: &Path, targets: &ArrayTargets) -> Result<Vec<GroupCentroid>, Error> {
     let (library, top) = read_units(path)?;
     let cell = library.structs.iter().find(|c| c.name == top).unwrap();
     let flat = flatten(&library, cell, &|name| Group::from_cell(name).is_some())?;
     let units = units(&library, &flat)?;
 
-    let highest = units.centres.keys().filter_map(|g| if let Group::Bit(k) = g { Some(*k) } else { None }).max();
-    let highest = highest.ok_or_else(|| Error::from("no bit group (dac_unit_b*) is placed"))?;
-    for k in 0..=highest {
-        if !units.centres.contains_key(&Group::Bit(k)) {
-            return Err(format!("group b{} is missing while b{} is placed", k, highest).into());
+    let mut expected: Vec<(Group, usize)> = (0..targets.bits).map(|k| (Group::Bit(k), 1usize << k)).collect();
+    expected.push((Group::AlwaysOn, targets.always_on));
+    for (group, count) in &expected {
+        let placed = units.centres.get(group).map_or(0, |points| points.len());
+        if placed == 0 {
+            return Err(format!("centroid check failed: group {} is missing (the design has {} units)", group.name(), count).into());
+        }
+        if placed != *count {
+            return Err(format!("centroid check failed: group {} has {} units, the design has {}", group.name(), placed, count).into());
         }
     }
-    if !units.centres.contains_key(&Group::AlwaysOn) {
-        return Err("group on (always-on units) is missing".into());
+    if let Some(group) = units.centres.keys().find(|g| **g != Group::Dummy && !expected.iter().any(|(e, _)| e == *g)) {
+        return Err(format!("centroid check failed: group {} is not in the design ({} bits)", group.name(), targets.bits).into());
     }
 
     let (cx, cy) = units.bbox.centre();
@@ -90,16 +99,29 @@ pub fn centroids(path: &Path) -> Result<Vec<GroupCentroid>, Error> {
         .collect())
 }
 
-/// The group whose centroid lies farthest from the centre.
+/// Order of the groups on a tie: the MSB first, then down to b0, then the
+/// always-on units, then the dummies.
+fn tie_rank(group: Group) -> (u32, u32) {
+    match group {
+        Group::Bit(k) => (0, u32::MAX - k),
+        Group::AlwaysOn => (1, 0),
+        Group::Dummy => (2, 0),
+    }
+}
+
+/// The group whose centroid lies farthest from the centre; on a tie within
+/// 1e-6 um, the group that comes first in the tie order.
 pub fn worst(groups: &[GroupCentroid]) -> Option<&GroupCentroid> {
     groups.iter().fold(None, |worst: Option<&GroupCentroid>, g| match worst {
-        Some(w) if w.offset_um >= g.offset_um => Some(w),
-        _ => Some(g),
+        Some(w) if g.offset_um > w.offset_um + TIE_UM => Some(g),
+        Some(w) if (g.offset_um - w.offset_um).abs() <= TIE_UM && tie_rank(g.group) < tie_rank(w.group) => Some(g),
+        Some(w) => Some(w),
+        None => Some(g),
     })
 }
 
-pub fn centroid(path: &Path) -> Result<String, Error> {
-    let groups = centroids(path)?;
+pub fn centroid(path: &Path, targets: &ArrayTargets) -> Result<String, Error> {
+    let groups = centroids(path, targets)?;
     let mut report = String::new();
     for g in &groups {
         report.push_str(&format!("centroid: group {:<5} {:>3} units  {:.4} um from the centre\n", g.group.name(), g.units, g.offset_um));
@@ -282,66 +304,135 @@ pub fn guard_ring(path: &Path) -> Result<String, Error> {
         .layer(CONT)
         .iter()
         .map(|p| {
-            let n = p.len() as f64;
-            (p.iter().map(|q| q.0).sum::<f64>() / n, p.iter().map(|q| q.1).sum::<f64>() / n)
+            // the centre of the bounding box; a GDS boundary repeats its first point
+            let xs = p.iter().map(|q| q.0);
+            let ys = p.iter().map(|q| q.1);
+            let (x1, x2) = (xs.clone().fold(f64::MAX, f64::min), xs.fold(f64::MIN, f64::max));
+            let (y1, y2) = (ys.clone().fold(f64::MAX, f64::min), ys.fold(f64::MIN, f64::max));
+            ((x1 + x2) / 2.0, (y1 + y2) / 2.0)
         })
         .filter(|&(x, y)| {
             let (i, j) = (Raster::index_of(&raster.xs, x).saturating_sub(1), Raster::index_of(&raster.ys, y).saturating_sub(1));
             i < nx && j < ny && raster.is_ring(i, j)
         })
         .collect();
-    let mut buckets: HashMap<(i64, i64), Vec<(f64, f64)>> = HashMap::new();
-    for &(x, y) in &ring_contacts {
-        buckets.entry(((x / CONTACT_REACH_UM).floor() as i64, (y / CONTACT_REACH_UM).floor() as i64)).or_default().push((x, y));
-    }
-    // distance to the nearest ring contact, looked up to twice the reach
-    let nearest = |x: f64, y: f64| {
-        let (bx, by) = ((x / CONTACT_REACH_UM).floor() as i64, (y / CONTACT_REACH_UM).floor() as i64);
-        let mut best = f64::INFINITY;
-        for dx in -2..=2 {
-            for dy in -2..=2 {
-                for &(cx, cy) in buckets.get(&(bx + dx, by + dy)).map_or(&[][..], |v| v.as_slice()) {
-                    best = best.min((cx - x).abs().max((cy - y).abs()));
-                }
-            }
-        }
-        best
-    };
-    let steps = |a: f64, b: f64| {
-        let n = ((b - a) / RING_SAMPLE_UM).ceil().max(1.0) as usize;
-        (0..=n).map(move |k| a + (b - a) * k as f64 / n as f64)
-    };
-    let mut worst = (0.0, 0.0, 0.0);
-    for &(i, j) in &ring_cells {
-        for x in steps(raster.xs[i], raster.xs[i + 1]) {
-            for y in steps(raster.ys[j], raster.ys[j + 1]) {
-                let distance = nearest(x, y);
-                if distance > worst.0 {
-                    worst = (distance, x, y);
-                }
-            }
-        }
-    }
-    // a nanometre of slack for rounding of the drawn coordinates
-    if worst.0 > CONTACT_REACH_UM + 1e-3 {
-        let distance = if worst.0 > 2.0 * CONTACT_REACH_UM {
-            format!("more than {} um", 2.0 * CONTACT_REACH_UM)
-        } else {
-            format!("{:.3} um", worst.0)
-        };
+    let centre_line = CentreLine::of(&raster, &seen, &ring_cells);
+    let gap = largest_gap(&centre_line, &ring_contacts)
+        .ok_or_else(|| Error::from("guard ring check failed: the ring holds no contact"))?;
+    if gap.length > CONTACT_GAP_UM + TIE_UM {
         return Err(format!(
-            "guard ring check failed: no contact within {} um of ({:.3}, {:.3}) um on the ring (nearest {})",
-            CONTACT_REACH_UM, worst.1, worst.2, distance
+            "guard ring check failed: contacts {:.3} um apart along the ring, centred at ({:.3}, {:.3}) um (limit {} um)",
+            gap.length, gap.x, gap.y, CONTACT_GAP_UM
         )
         .into());
     }
 
     Ok(format!(
-        "guard ring check passed: closed Activ, pSD and Metal1 ring with {} contacts around the {:.2} x {:.2} um array",
+        "guard ring check passed: closed Activ, pSD and Metal1 ring with {} contacts around the {:.2} x {:.2} um array, \
+         largest gap {:.3} um along it (limit {} um)",
         ring_contacts.len(),
         array.x2 - array.x1,
-        array.y2 - array.y1
+        array.y2 - array.y1,
+        gap.length,
+        CONTACT_GAP_UM
     ))
+}
+
+/// The centre line of the ring: the rectangle halfway between its outer edge
+/// and the edge of the hole that it encloses.
+pub struct CentreLine {
+    pub rect: Rect,
+}
+
+impl CentreLine {
+    fn of(raster: &Raster, hole: &[bool], ring_cells: &[(usize, usize)]) -> CentreLine {
+        let nx = raster.nx();
+        let bounds = |cells: &mut dyn Iterator<Item = (usize, usize)>| {
+            cells
+                .map(|(i, j)| Rect::new(raster.xs[i], raster.ys[j], raster.xs[i + 1], raster.ys[j + 1]))
+                .reduce(|a, b| a.union(&b))
+                .expect("a closed ring and the hole inside it")
+        };
+        let outer = bounds(&mut ring_cells.iter().copied());
+        let inner = bounds(&mut (0..hole.len()).filter(|&k| hole[k]).map(|k| (k % nx, k / nx)));
+        CentreLine {
+            rect: Rect::new((outer.x1 + inner.x1) / 2.0, (outer.y1 + inner.y1) / 2.0, (outer.x2 + inner.x2) / 2.0, (outer.y2 + inner.y2) / 2.0),
+        }
+    }
+
+    pub fn length(&self) -> f64 {
+        2.0 * (self.rect.x2 - self.rect.x1 + self.rect.y2 - self.rect.y1)
+    }
+
+    /// Corners of the line, counter-clockwise from the lower left.
+    fn corners(&self) -> [(f64, f64); 4] {
+        let r = &self.rect;
+        [(r.x1, r.y1), (r.x2, r.y1), (r.x2, r.y2), (r.x1, r.y2)]
+    }
+
+    /// Distance along the line from the lower left corner to the point of
+    /// the line nearest to (x, y).
+    pub fn position(&self, x: f64, y: f64) -> f64 {
+        let corners = self.corners();
+        let mut best = (f64::INFINITY, 0.0);
+        let mut start = 0.0;
+        for k in 0..4 {
+            let (a, b) = (corners[k], corners[(k + 1) % 4]);
+            let length = (b.0 - a.0).abs() + (b.1 - a.1).abs();
+            let along = (((x - a.0) * (b.0 - a.0) + (y - a.1) * (b.1 - a.1)) / length).clamp(0.0, length);
+            let (px, py) = (a.0 + (b.0 - a.0) * along / length, a.1 + (b.1 - a.1) * along / length);
+            let distance = (px - x).hypot(py - y);
+            if distance < best.0 - TIE_UM {
+                best = (distance, start + along);
+            }
+            start += length;
+        }
+        best.1
+    }
+
+    /// The point of the line at a distance along it.
+    pub fn point(&self, position: f64) -> (f64, f64) {
+        let corners = self.corners();
+        let mut rest = position.rem_euclid(self.length());
+        for k in 0..4 {
+            let (a, b) = (corners[k], corners[(k + 1) % 4]);
+            let length = (b.0 - a.0).abs() + (b.1 - a.1).abs();
+            if rest <= length || k == 3 {
+                return (a.0 + (b.0 - a.0) * rest / length, a.1 + (b.1 - a.1) * rest / length);
+            }
+            rest -= length;
+        }
+        unreachable!()
+    }
+}
+
+/// The longest stretch between neighbouring contacts along the ring, with
+/// the point halfway along it.
+pub struct Gap {
+    pub length: f64,
+    pub x: f64,
+    pub y: f64,
+}
+
+/// Contact centres are placed on the centre line and the stretches between
+/// neighbours are measured along it, the last one round the corner to the
+/// first. The longest wins; on a tie, the first from the lower left corner.
+pub fn largest_gap(line: &CentreLine, contacts: &[(f64, f64)]) -> Option<Gap> {
+    let mut positions: Vec<f64> = contacts.iter().map(|&(x, y)| line.position(x, y)).collect();
+    positions.sort_by(|a, b| a.partial_cmp(b).unwrap());
+    let total = line.length();
+    let mut best: Option<(f64, f64)> = None;
+    for k in 0..positions.len() {
+        let from = positions[k];
+        let to = if k + 1 < positions.len() { positions[k + 1] } else { positions[0] + total };
+        if best.map_or(true, |(length, _)| to - from > length + TIE_UM) {
+            best = Some((to - from, (from + to) / 2.0));
+        }
+    }
+    best.map(|(length, middle)| {
+        let (x, y) = line.point(middle);
+        Gap { length, x, y }
+    })
 }
 
 /// Where the flood left the ring's bounding box: the gap.

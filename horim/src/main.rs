@@ -13,7 +13,7 @@ const USAGE: &str = "usage:
   horim tile [--design FILE] [--sizes JSON] [--unit GDS] [--grid JSON] [--out GDS]
   horim netlist [--design FILE] [--sizes JSON] [--out DIR]
   horim place [--design FILE]
-  horim check centroid GDS
+  horim check centroid GDS [--design FILE]
   horim check guard-ring GDS
   horim check tables [--points FILE] [--tables DIR]";
 
@@ -115,16 +115,17 @@ fn run(args: &[String]) -> Result<String, Error> {
             let options = options(&args[2..])?;
             table_check::check(&options.points, &options.tables, &options.tables)
         }
-        ["check", "centroid"] | ["check", "guard-ring"] => {
-            let path = args.get(2).ok_or_else(|| Error::from(format!("check {} needs a GDS file\n{}", args[1], USAGE)))?;
+        ["check", "centroid"] => {
+            let path = args.get(2).ok_or_else(|| Error::from(format!("check centroid needs a GDS file\n{}", USAGE)))?;
+            let options = options(&args[3..])?;
+            check::centroid(Path::new(path), &design::read_dac(&options.design)?.array)
+        }
+        ["check", "guard-ring"] => {
+            let path = args.get(2).ok_or_else(|| Error::from(format!("check guard-ring needs a GDS file\n{}", USAGE)))?;
             if args.len() > 3 {
-                return Err(format!("check {} takes one GDS file\n{}", args[1], USAGE).into());
+                return Err(format!("check guard-ring takes one GDS file\n{}", USAGE).into());
             }
-            if args[1] == "centroid" {
-                check::centroid(Path::new(path))
-            } else {
-                check::guard_ring(Path::new(path))
-            }
+            check::guard_ring(Path::new(path))
         }
         _ => Err(USAGE.into()),
     }
