@@ -58,34 +58,81 @@ clean:
 # Unit sizes
 # ---------------------------------------------------------------------------
 
-# A lone unit has no substrate tie, so LU.b is ignored. The run takes about
-# 5 min a case and is kept out of test.
+# Draws the unit for every size case in tests/cases/dac_sizes/ and runs the
+# kit's DRC on both cells. One target per case, unit-size-NAME, so that
+# `make -j4 unit-sizes` runs four cases at a time. Kept out of test.
 
 PYTHON_EXE ?= python3
 DRC        := $(PYTHON_EXE) $(KLAYOUT_PATH)/tech/drc/run_drc.py
 SIZES_DIR  ?= build/unit_sizes
+SIZE_CASES := $(sort $(basename $(notdir $(wildcard tests/cases/dac_sizes/*.toml))))
+SIZE_RUNS  := $(addprefix unit-size-,$(SIZE_CASES))
 
-unit-sizes:
-	@status=0; \
-	for design in tests/cases/dac_sizes/*.toml; do \
-	    name=$$(basename $$design .toml); out=$(SIZES_DIR)/$$name; \
-	    rm -rf $$out; \
-	    KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r cells/dac_unit.py -rd sizes=$$design -rd out=$$out \
-	        || { echo "$$name: unit script failed"; status=1; continue; }; \
-	    for cell in dac_unit dac_dummy; do \
-	        $(DRC) --path=$$out/dac_unit.gds --topcell=$$cell --run_dir=$$out/$$cell \
-	            --no_density --mp=2 > $$out/$$cell.log 2>&1; \
-	        report=$$(ls $$out/$$cell/*_full.lyrdb 2>/dev/null) \
-	            || { echo "$$name $$cell: no DRC report, see $$out/$$cell.log"; status=1; continue; }; \
-	        rules=$$(grep -o "<category>'[^']*'</category>" $$report | cut -d"'" -f2 \
-	            | grep -vxF LU.b | sort | uniq -c | awk '{ printf " %s (%s)", $$2, $$1 }'); \
-	        if [ -n "$$rules" ]; then echo "$$name $$cell: DRC failed:$$rules"; status=1; \
-	        else echo "$$name $$cell: DRC clean"; fi; \
-	    done; \
+# summary, failed if any case failed
+unit-sizes: $(SIZE_RUNS)
+	@[ -n "$(SIZE_CASES)" ] || { echo "unit-sizes: no size cases in tests/cases/dac_sizes"; exit 1; }; \
+	failed=0; \
+	echo "Unit sizes summary"; \
+	for name in $(SIZE_CASES); do \
+	    cat $(SIZES_DIR)/$$name.result 2>/dev/null \
+	        || { echo "$$name: no result"; failed=$$((failed + 1)); continue; }; \
+	    [ ! -e $(SIZES_DIR)/$$name.failed ] || failed=$$((failed + 1)); \
 	done; \
-	exit $$status
+	echo "$$failed of $(words $(SIZE_CASES)) cases failed"; \
+	[ $$failed -eq 0 ]
 
-.PHONY: unit-sizes
+# A case writes its lines to NAME.result, marks a failure with NAME.failed
+# and exits 0, so that one failed case does not stop the others.
+#
+# A unit script that exits 0 without a GDS counts as failed too.
+#
+# The DRC runner exits 1 for violations and for errors alike, and a rule
+# table that crashes is left out of the merged report; the log tells them
+# apart. A lone unit has no substrate tie, so LU.b is named, not judged.
+$(SIZE_RUNS): unit-size-%:
+	@name=$*; out=$(SIZES_DIR)/$*; result=$(SIZES_DIR)/$*.result; \
+	note() { echo "$$1" | tee -a $$result.part; }; \
+	fail() { note "$$1"; touch $(SIZES_DIR)/$$name.failed; }; \
+	rm -rf $$out $$result $$result.part $(SIZES_DIR)/$$name.failed; \
+	mkdir -p $$out; \
+	\
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r cells/dac_unit.py \
+	    -rd sizes=tests/cases/dac_sizes/$$name.toml -rd out=$$out > $$out/unit.log 2>&1; \
+	status=$$?; \
+	if [ $$status -ne 0 ] || [ ! -f $$out/dac_unit.gds ]; then \
+	    fail "$$name: unit script failed (exit $$status), see $$out/unit.log"; \
+	    mv $$result.part $$result; exit 0; \
+	fi; \
+	\
+	for cell in dac_unit dac_dummy; do \
+	    log=$$out/$$cell.log; report=$$out/$$cell/dac_unit_$${cell}_full.lyrdb; \
+	    $(DRC) --path=$$out/dac_unit.gds --topcell=$$cell --run_dir=$$out/$$cell \
+	        --no_density --mp=2 > $$log 2>&1; \
+	    status=$$?; \
+	    if grep -q "generated an exception\|Error parsing" $$log \
+	        || { [ $$status -ne 0 ] && ! grep -q "Violations were detected" $$log; }; then \
+	        fail "$$name $$cell: DRC run failed (exit $$status), see $$log"; continue; \
+	    fi; \
+	    if [ ! -f $$report ]; then \
+	        fail "$$name $$cell: no DRC report, see $$log"; continue; \
+	    fi; \
+	    \
+	    found=$$(grep -o "<category>[^<]*</category>" $$report | sed "s/<[^>]*>//g; s/^'//; s/'$$//"); \
+	    others=$$(echo "$$found" | grep -vxF -e LU.b -e ""); \
+	    rules=$$(echo "$$found" | grep -v "^$$" | sort | uniq -c | awk '{ printf " %s (%s)", $$2, $$1 }'); \
+	    if [ -n "$$others" ]; then \
+	        fail "$$name $$cell: DRC failed:$$rules"; \
+	    elif [ $$status -ne 0 ] && [ -z "$$found" ]; then \
+	        fail "$$name $$cell: DRC failed, but no rule found in $$report"; \
+	    elif [ -n "$$found" ]; then \
+	        note "$$name $$cell: clean except LU.b (lone unit without substrate tie, not judged)"; \
+	    else \
+	        note "$$name $$cell: DRC clean"; \
+	    fi; \
+	done; \
+	mv $$result.part $$result
+
+.PHONY: unit-sizes $(SIZE_RUNS)
 
 # ---------------------------------------------------------------------------
 # Table subset of the unit tests

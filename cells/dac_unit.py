@@ -11,6 +11,7 @@
 import json
 import math
 import os
+import sys
 import tomllib
 
 import pya
@@ -40,6 +41,12 @@ TRACK_WIDTH = 0.30
 TRACK_PITCH = 0.55
 COLUMN_WIDTH = 0.30
 TRACKS = ["VDD", "VB", "VSS", "SWN0", "SWN1", "SWN2", "SWN3", "SWN4", "SWN5"]
+
+
+def fail(message):
+    # SystemExit under klayout -zz ends with exit 0 and no message
+    sys.stderr.write(message + "\n")
+    sys.exit(1)
 
 
 def snap(value):
@@ -92,7 +99,7 @@ class Drawing:
 def pcell(layout, name, params):
     cell = layout.create_cell(name, "SG13_dev", params)
     if cell is None:
-        raise SystemExit(f"dac_unit: PCell {name} not found; is KLAYOUT_PATH the kit's klayout folder?")
+        fail(f"dac_unit: PCell {name} not found; is KLAYOUT_PATH the kit's klayout folder?")
     return cell
 
 
@@ -125,7 +132,7 @@ def well_ties(left, source_sides, tap_x):
     while reached < tap_x - TIE_REACH:
         x = max(side for side in source_sides if side <= reached + TIE_REACH)
         if x + TIE_REACH <= reached:
-            raise SystemExit("dac_unit: source strips too far apart for well ties")
+            fail("dac_unit: source strips too far apart for well ties")
         ties.append(x)
         reached = x + TIE_REACH
     return ties
@@ -142,7 +149,7 @@ def build(layout, name, design, dummy):
     source = pcell(layout, "pmos", device_params(design["source"]))
     switch = pcell(layout, "pmos", device_params(design["switch"]))
     if min(design[part]["w"] / design[part]["ng"] for part in ("source", "switch")) < 0.3:
-        raise SystemExit("dac_unit: finger width below 0.3 um")
+        fail("dac_unit: finger width below 0.3 um")
 
     # device row
     y_device = 0.80
@@ -284,7 +291,7 @@ layout.dbu = 0.001
 unit, grid = build(layout, "dac_unit", targets, dummy=False)
 dummy, dummy_grid = build(layout, "dac_dummy", targets, dummy=True)
 if (grid["width"], grid["height"]) != (dummy_grid["width"], dummy_grid["height"]):
-    raise SystemExit("dac_unit: unit and dummy differ in size")
+    fail("dac_unit: unit and dummy differ in size")
 
 os.makedirs(out, exist_ok=True)
 layout.write(os.path.join(out, "dac_unit.gds"))

@@ -113,14 +113,18 @@ change before the LEF abstract of ``dac_array`` is written
 (``horim:view:lef``).
 
 The unit script must draw any size on the 10 nm grid with fingers of 0.3 um
-or more, because the table-based sizing will choose the sizes. Eleven size
-cases in tests/cases/dac_sizes/ (source L of 0.13 um to 4 um, 1 to 8 fingers,
-switch W of 0.3 um to 2 um) were each drawn and run through the kit's DRC on
-2026-12-20, and both cells of every case were clean. Wide cells get extra
-well ties on their source strips, at most 10 um apart, and short strips get
-wider Via1 pads to meet the Metal1 area rule. ``make unit-sizes`` repeats the
-cases one after another (about 5 minutes each); it is not part of ``make
-test``, and in this form it was run on one case only.
+or more, because the table-based sizing may choose any of them. Wide cells
+get extra well ties on their source strips, at most 10 um apart, and short
+strips get wider Via1 pads to meet the Metal1 area rule. Eleven size cases in
+tests/cases/dac_sizes/ (source L of 0.13 um to 4 um, 1 to 8 fingers, switch W
+of 0.3 um to 2 um) are drawn by ``make -j4 unit-sizes``, which runs the kit's
+DRC on both cells of each case (about 4 minutes a case, four at a time) and
+is not part of ``make test``. A case prints "DRC clean", "clean except LU.b"
+(a lone unit has no substrate tie) or the rules that failed, and a failed
+unit script, DRC run or missing report fails the target. In the run of
+2026-12-20 (all eleven cases, 617 s) both cells of every case were DRC
+clean. LU.b did not fire on any cell: the kit's deck applies it to N+ Activ
+in the p-well, and the unit holds PMOS devices alone.
 
 4. Layout checks
 ================
