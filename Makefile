@@ -14,7 +14,7 @@ TABLES  := build/tables/sg13_lv_pmos_tt.tbl
 # Build
 # ---------------------------------------------------------------------------
 
-all: build/netlist/dac_array.spice build/gds/dac_array.gds
+all: build/netlist/dac_array.spice build/gds/dac_array.gds build/horim/predictions.csv
 
 # One target stands for every table that `horim tables` writes in one run.
 # The tables and sizes follow their own sources, so that a change elsewhere
@@ -22,8 +22,11 @@ all: build/netlist/dac_array.spice build/gds/dac_array.gds
 $(TABLES): design/tables.toml horim/src/sweep.rs horim/src/spice.rs horim/src/table.rs | $(HORIM)
 	$(HORIM) tables
 
-build/horim/sizes.json: design/dac.toml $(TABLES) horim/src/size.rs horim/src/design.rs | $(HORIM)
+build/horim/sizes.json: design/dac.toml design/cm_adjust.toml $(TABLES) horim/src/size.rs horim/src/cm_adjust.rs horim/src/design.rs | $(HORIM)
 	$(HORIM) size
+
+build/horim/predictions.csv build/horim/cm_adjust_bias.sp &: build/horim/sizes.json $(TABLES) | $(HORIM)
+	$(HORIM) predict
 
 $(HORIM): $(SOURCES)
 	cargo build --release --locked
@@ -35,7 +38,7 @@ build/gds/dac_unit.gds build/gds/dac_unit.json &: cells/dac_unit.py build/horim/
 build/gds/dac_array.gds: build/gds/dac_unit.gds build/gds/dac_unit.json build/horim/sizes.json design/dac.toml $(HORIM)
 	$(HORIM) tile
 
-build/netlist/dac_array.spice: build/horim/sizes.json design/dac.toml $(HORIM)
+build/netlist/dac_array.spice build/netlist/cm_adjust.spice &: build/horim/sizes.json design/dac.toml $(HORIM)
 	$(HORIM) netlist
 
 # ---------------------------------------------------------------------------

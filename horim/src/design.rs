@@ -72,6 +72,7 @@ pub struct DacUnitSizes {
 pub struct Sizes {
     pub generator: String,
     pub dac_unit: DacUnitSizes,
+    pub cm_adjust: crate::cm_adjust::CmAdjustSizes,
 }
 
 #[derive(Clone, Debug, Deserialize)]

@@ -3,10 +3,12 @@
 // ============================================================================
 
 pub mod check;
+pub mod cm_adjust;
 pub mod design;
 pub mod layout;
 pub mod netlist;
 pub mod placement;
+pub mod post;
 pub mod size;
 pub mod spice;
 pub mod sweep;

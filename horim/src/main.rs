@@ -5,20 +5,24 @@
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-use horim::{check, design, netlist, placement, size, spice, sweep, table_check, tile, Error};
+use horim::{check, cm_adjust, design, netlist, placement, size, spice, sweep, table_check, tile, Error};
 
 const USAGE: &str = "usage:
   horim tables [--grid FILE] [--out DIR] [--jobs N]
-  horim size [--design FILE] [--tables DIR] [--out DIR]
+  horim size [--design FILE] [--cm-adjust FILE] [--limits FILE] [--tables DIR] [--out DIR]
+  horim predict [--design FILE] [--sizes JSON] [--limits FILE] [--tables DIR] [--out DIR]
   horim tile [--design FILE] [--sizes JSON] [--unit GDS] [--grid JSON] [--out GDS]
   horim netlist [--design FILE] [--sizes JSON] [--out DIR]
   horim place [--design FILE]
+  horim post gm-codes [--log FILE] [--predictions FILE] [--corner NAME]
   horim check centroid GDS [--design FILE]
   horim check guard-ring GDS
   horim check tables [--points FILE] [--tables DIR]";
 
 struct Options {
     design: PathBuf,
+    cm_adjust: PathBuf,
+    limits: PathBuf,
     sizes: PathBuf,
     tables: PathBuf,
     unit: PathBuf,
@@ -31,6 +35,8 @@ struct Options {
 fn options(args: &[String]) -> Result<Options, Error> {
     let mut options = Options {
         design: PathBuf::from("design/dac.toml"),
+        cm_adjust: PathBuf::from("design/cm_adjust.toml"),
+        limits: PathBuf::from("signoff/cm_control.limits.toml"),
         sizes: PathBuf::from("build/horim/sizes.json"),
         tables: PathBuf::from("build/tables"),
         unit: PathBuf::from("build/gds/dac_unit.gds"),
@@ -44,6 +50,8 @@ fn options(args: &[String]) -> Result<Options, Error> {
         let value = rest.next().ok_or_else(|| Error::from(format!("{} needs a value\n{}", flag, USAGE)))?;
         match flag.as_str() {
             "--design" => options.design = PathBuf::from(value),
+            "--cm-adjust" => options.cm_adjust = PathBuf::from(value),
+            "--limits" => options.limits = PathBuf::from(value),
             "--sizes" => options.sizes = PathBuf::from(value),
             "--tables" => options.tables = PathBuf::from(value),
             "--unit" => options.unit = PathBuf::from(value),
@@ -78,14 +86,39 @@ fn run(args: &[String]) -> Result<String, Error> {
             let tables = size::Tables::load(&options.tables)?;
             let kit = spice::Kit::find(&tables.tables[0].kit)?;
             let mismatch = size::Mismatch::from_kit(&kit)?;
-            let (dac_unit, report) = size::size_dac_unit(&targets, &tables, &mismatch)?;
-            let sizes = design::Sizes { generator: format!("written by `horim size` from {} and {}", options.design.display(), options.tables.display()), dac_unit };
+            let (dac_unit, mut report) = size::size_dac_unit(&targets, &tables, &mismatch)?;
+
+            let corners = cm_adjust::read_corners(&options.limits)?;
+            let stage_targets = cm_adjust::read_targets(&options.cm_adjust)?;
+            let stage_tables = cm_adjust::Tables::load(&options.tables, &corners)?;
+            let stage = cm_adjust::size(&stage_targets, &targets, &dac_unit, &stage_tables)?;
+            let predictions = corners.iter().map(|c| cm_adjust::predict(&stage, &targets, &dac_unit, &stage_tables, c)).collect::<Result<Vec<_>, _>>()?;
+            report.push_str(&format!("\n\n{}", cm_adjust::report(&stage, &predictions)));
+            for prediction in &predictions {
+                cm_adjust::judge(prediction, &stage_targets.limits).map_err(|e| Error::from(format!("{}\n{}", report, e)))?;
+            }
+
+            let generator = format!("written by `horim size` from {}, {} and {}", options.design.display(), options.cm_adjust.display(), options.tables.display());
+            let sizes = design::Sizes { generator, dac_unit, cm_adjust: stage };
             let out = options.out.unwrap_or_else(|| PathBuf::from("build/horim"));
-            std::fs::create_dir_all(&out).map_err(|e| Error::from(format!("{}: {}", out.display(), e)))?;
-            let json = serde_json::to_string_pretty(&sizes).map_err(|e| Error::from(e.to_string()))? + "\n";
-            std::fs::write(out.join("sizes.json"), json).map_err(|e| Error::from(format!("{}: {}", out.display(), e)))?;
-            std::fs::write(out.join("size_report.txt"), format!("{}\n", report)).map_err(|e| Error::from(format!("{}: {}", out.display(), e)))?;
+            write(&out.join("sizes.json"), &(serde_json::to_string_pretty(&sizes).map_err(|e| Error::from(e.to_string()))? + "\n"))?;
+            write(&out.join("size_report.txt"), &format!("{}\n", report))?;
             Ok(format!("{}\nsize: {}", report, out.join("sizes.json").display()))
+        }
+        ["predict", ..] => {
+            let options = options(&args[1..])?;
+            let targets = design::read_dac(&options.design)?;
+            let sizes = design::read_sizes(&options.sizes)?;
+            let corners = cm_adjust::read_corners(&options.limits)?;
+            let tables = cm_adjust::Tables::load(&options.tables, &corners)?;
+            let predictions = corners.iter().map(|c| cm_adjust::predict(&sizes.cm_adjust, &targets, &sizes.dac_unit, &tables, c)).collect::<Result<Vec<_>, _>>()?;
+            let generator = format!("written by `horim predict` from {} and {}", options.sizes.display(), options.tables.display());
+            let out = options.out.unwrap_or_else(|| PathBuf::from("build/horim"));
+            write(&out.join("predictions.csv"), &cm_adjust::predictions_csv(&sizes.cm_adjust, &predictions, &generator))?;
+            write(&out.join("cm_adjust_bias.sp"), &cm_adjust::bias_deck(&sizes.cm_adjust, &generator))?;
+            let report = cm_adjust::report(&sizes.cm_adjust, &predictions);
+            write(&out.join("predict_report.txt"), &report)?;
+            Ok(format!("{}predict: {}", report, out.join("predictions.csv").display()))
         }
         ["tables", ..] => {
             let options = options(&args[1..])?;
@@ -101,10 +134,10 @@ fn run(args: &[String]) -> Result<String, Error> {
             let targets = design::read_dac(&options.design)?;
             let sizes = design::read_sizes(&options.sizes)?;
             let placement = placement::place(&targets.array)?;
-            let out = options.out.unwrap_or_else(|| PathBuf::from("build/netlist")).join("dac_array.spice");
-            create_parent(&out)?;
-            std::fs::write(&out, netlist::dac_array(&sizes.dac_unit, &placement)).map_err(|e| Error::from(format!("{}: {}", out.display(), e)))?;
-            Ok(format!("netlist: {}", out.display()))
+            let out = options.out.unwrap_or_else(|| PathBuf::from("build/netlist"));
+            write(&out.join("dac_array.spice"), &netlist::dac_array(&sizes.dac_unit, &placement))?;
+            write(&out.join("cm_adjust.spice"), &netlist::cm_adjust(&sizes.cm_adjust, &sizes.dac_unit))?;
+            Ok(format!("netlist: {} and {}", out.join("dac_array.spice").display(), out.join("cm_adjust.spice").display()))
         }
         ["place", ..] => {
             let options = options(&args[1..])?;
@@ -127,8 +160,14 @@ fn run(args: &[String]) -> Result<String, Error> {
             }
             check::guard_ring(Path::new(path))
         }
+        ["post", "gm-codes"] => horim::post::gm_codes(&args[2..]),
         _ => Err(USAGE.into()),
     }
+}
+
+fn write(path: &Path, text: &str) -> Result<(), Error> {
+    create_parent(path)?;
+    std::fs::write(path, text).map_err(|e| Error::from(format!("{}: {}", path.display(), e)))
 }
 
 fn create_parent(path: &Path) -> Result<(), Error> {

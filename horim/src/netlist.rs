@@ -2,6 +2,7 @@
 // netlist.rs  SPICE schematics written from the sizes and the placement
 // ============================================================================
 
+use crate::cm_adjust::CmAdjustSizes;
 use crate::design::{DacUnitSizes, Device};
 use crate::placement::Placement;
 
@@ -36,6 +37,46 @@ pub fn dac_array(sizes: &DacUnitSizes, placement: &Placement) -> String {
     text.push_str(&pmos("XMsource", "VDD", "VDD", "VDD", "VDD", &sizes.source));
     text.push_str(&pmos("XMswitch", "VDD", "VDD", "VDD", "VDD", &sizes.switch));
     text.push_str(".ends dac_dummy\n");
+    text
+}
+
+pub const CM_ADJUST_PORTS: [&str; 13] = ["VDD", "VSS", "INP", "INN", "VFF", "SWN0", "SWN1", "SWN2", "SWN3", "SWN4", "SWN5", "IBDAC", "IBOUT"];
+
+fn nmos(name: &str, drain: &str, gate: &str, source: &str, bulk: &str, device: &Device) -> String {
+    format!("{} {} {} {} {} sg13_lv_nmos w={}u l={}u ng={}\n", name, drain, gate, source, bulk, device.w, device.l, device.ng)
+}
+
+/// The CM adjust stage: the DAC array as a subcircuit for its tail, the
+/// degenerated PMOS pair with its bulk on the tail, the NMOS mirror and the
+/// output branch into VFF. IBDAC and IBOUT take the bias currents out of
+/// diode-connected devices.
+pub fn cm_adjust(stage: &CmAdjustSizes, unit: &DacUnitSizes) -> String {
+    let mut text = String::new();
+    text.push_str("* cm_adjust.spice  written by `horim netlist` from build/horim/sizes.json; do not edit\n\n");
+    text.push_str(&format!(".subckt cm_adjust {}\n", CM_ADJUST_PORTS.join(" ")));
+
+    text.push_str("* DAC and its reference diode\n");
+    text.push_str("XDAC VDD VSS IBDAC TAIL SWN0 SWN1 SWN2 SWN3 SWN4 SWN5 dac_array\n");
+    for k in 0..stage.reference_units {
+        text.push_str(&pmos(&format!("XMref{}", k), &format!("REF{}", k), "IBDAC", "VDD", "VDD", &unit.source));
+        text.push_str(&pmos(&format!("XMrefsw{}", k), "IBDAC", "VSS", &format!("REF{}", k), "VDD", &unit.switch));
+    }
+
+    text.push_str("* pair with source resistors\n");
+    text.push_str(&format!("XR1 TAIL S1 VSS rppd w={}u l={}u b=0\n", stage.rs.w, stage.rs.l));
+    text.push_str(&format!("XR2 TAIL S2 VSS rppd w={}u l={}u b=0\n", stage.rs.w, stage.rs.l));
+    text.push_str(&pmos("XM1", "D1", "INP", "S1", "TAIL", &stage.pair));
+    text.push_str(&pmos("XM2", "VFF", "INN", "S2", "TAIL", &stage.pair));
+
+    text.push_str("* mirror\n");
+    text.push_str(&nmos("XM3", "D1", "D1", "VSS", "VSS", &stage.mirror));
+    text.push_str(&nmos("XM4", "VFF", "D1", "VSS", "VSS", &stage.mirror));
+
+    text.push_str("* output branch\n");
+    text.push_str(&pmos("XMbias", "IBOUT", "IBOUT", "VDD", "VDD", &stage.source_bias));
+    text.push_str(&pmos("XM0", "VFF", "IBOUT", "VDD", "VDD", &stage.source));
+    text.push_str(&nmos("XMiff", "VFF", "VFF", "VSS", "VSS", &stage.replica));
+    text.push_str(".ends cm_adjust\n");
     text
 }
 
