@@ -125,11 +125,11 @@ Xr10c10 VDD dac_dummy
 .ends dac_array
 
 .subckt dac_unit OUT SW VB VDD
-XMsource MID VB VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1
+XMsource MID VB VDD VDD sg13_lv_pmos w=2u l=2u ng=1
 XMswitch OUT SW MID VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 .ends dac_unit
 
 .subckt dac_dummy VDD
-XMsource VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1
+XMsource VDD VDD VDD VDD sg13_lv_pmos w=2u l=2u ng=1
 XMswitch VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 .ends dac_dummy

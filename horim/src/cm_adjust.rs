@@ -60,12 +60,23 @@ pub struct Limits {
     pub ratio_min: f64,
     pub x_min: f64,
     pub x_max: f64,
+    pub saturation_margin_min: f64,
+}
+
+/// The input CM: a diode-connected replica of M1 with its source held at
+/// `source_level`, carrying the half tail of `reference_code`, sets the gate
+/// level. The pair sources then sit near that level at every corner.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct InputTargets {
+    pub source_level: f64,
+    pub reference_code: u32,
 }
 
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Targets {
-    pub input_cm: f64,
+    pub input: InputTargets,
     pub pair: PairTargets,
     pub rs: RsTargets,
     pub mirror: PairTargets,
@@ -181,7 +192,8 @@ pub struct CmAdjustSizes {
     pub source: Device,
     pub source_bias: Device,
     pub reference_units: u32,
-    pub input_cm: f64,
+    pub source_level: f64,
+    pub replica_ua: f64,
     pub vff: f64,
     pub i0_ua: f64,
     pub ibout_ua: f64,
@@ -204,6 +216,8 @@ pub fn size(targets: &Targets, dac: &DacTargets, unit: &DacUnitSizes, tables: &T
     let iu = dac.unit.current_ua * 1e-6;
     let half = 0.5 * (dac.array.always_on as f64 + ((1u64 << dac.array.bits) - 1) as f64) * iu;
 
+    let replica_ua = 0.5 * (dac.array.always_on as f64 + targets.input.reference_code as f64) * dac.unit.current_ua;
+
     // pair at its target gm/ID, from a first guess of its bias
     let pair = &targets.pair;
     let slice = tables.slice("sg13_lv_pmos", &corner, pair.finger_width, pair.l)?;
@@ -213,9 +227,10 @@ pub fn size(targets: &Targets, dac: &DacTargets, unit: &DacUnitSizes, tables: &T
 
     // Rs for the target degeneration, with the body and output terms
     let rs_target = &targets.rs;
+    let input_cm = replica_gate(&slice, &pair_device, replica_ua * 1e-6, targets.input.source_level)?;
     let mut rs = 1.0 / (half * pair.gm_id);
     for _ in 0..20 {
-        let point = pair_point(&slice, &pair_device, half, rs, targets.input_cm, 0.45)?;
+        let point = pair_point(&slice, &pair_device, half, rs, input_cm, 0.45)?;
         let gm2 = point.gm / (1.0 + (point.gmb + point.gds) * rs);
         rs = rs_target.x_target / gm2;
     }
@@ -261,13 +276,24 @@ pub fn size(targets: &Targets, dac: &DacTargets, unit: &DacUnitSizes, tables: &T
         source,
         source_bias,
         reference_units: targets.reference.units,
-        input_cm: targets.input_cm,
+        source_level: targets.input.source_level,
+        replica_ua: (replica_ua * 1e4).round() / 1e4,
         vff: output.vff,
         i0_ua: output.i0_ua,
         ibout_ua: output.i0_ua / output.bias_ratio as f64,
         ibdac_ua: targets.reference.units as f64 * dac.unit.current_ua,
         rs_ohm: (rs_ohm * 10.0).round() / 10.0,
     })
+}
+
+/// Gate level of the input CM replica: M1's size as a diode with its source
+/// and bulk at `source_level`.
+fn replica_gate(slice: &Slice, pair: &Device, current: f64, source_level: f64) -> Result<f64, Error> {
+    let mut vsg: f64 = 0.5;
+    for _ in 0..30 {
+        vsg = slice.vgs_for_id(current / pair.ng as f64, vsg.max(slice.table.vds[0]), 0.0)?;
+    }
+    Ok(source_level - vsg)
 }
 
 /// Operating point of M1 (all fingers) at half tail `current`: its gate at
@@ -313,12 +339,15 @@ pub struct CodePoint {
     pub x: f64,
     pub gm: f64,
     pub stack: f64,
+    /// VSD of M2, whose drain is VFF, above its VDsat
+    pub m2_margin: f64,
 }
 
 #[derive(Clone, Debug)]
 pub struct CornerPrediction {
     pub corner: Corner,
     pub rs: f64,
+    pub input_cm: f64,
     pub codes: Vec<CodePoint>,
 }
 
@@ -338,6 +367,7 @@ pub fn predict(sizes: &CmAdjustSizes, dac: &DacTargets, unit: &DacUnitSizes, tab
     let switch = tables.slice("sg13_lv_pmos", corner, unit.switch.w / unit.switch.ng as f64, unit.switch.l)?;
     let pair = tables.slice("sg13_lv_pmos", corner, sizes.pair.w / sizes.pair.ng as f64, sizes.pair.l)?;
     let mirror = tables.slice("sg13_lv_nmos", corner, sizes.mirror.w / sizes.mirror.ng as f64, sizes.mirror.l)?;
+    let input_cm = replica_gate(&pair, &sizes.pair, sizes.replica_ua * 1e-6, sizes.source_level)?;
 
     // reference diode of the DAC, switch on
     let reference_current = sizes.ibdac_ua * 1e-6 / sizes.reference_units as f64 / unit.source.ng as f64;
@@ -359,8 +389,8 @@ pub fn predict(sizes: &CmAdjustSizes, dac: &DacTargets, unit: &DacUnitSizes, tab
             unit_current = source.at(vb, vsd_unit, 0.0)?.id * unit.source.ng as f64;
             let half = 0.5 * units * unit_current;
             let drain = mirror_vgs(&mirror, &sizes.mirror, half)?;
-            let point = pair_point(&pair, &sizes.pair, half, rs, sizes.input_cm, drain)?;
-            tail_node = sizes.input_cm + point.vsg + half * rs;
+            let point = pair_point(&pair, &sizes.pair, half, rs, input_cm, drain)?;
+            tail_node = input_cm + point.vsg + half * rs;
             state = Some((point, drop));
         }
         let (point, drop) = state.unwrap();
@@ -368,6 +398,8 @@ pub fn predict(sizes: &CmAdjustSizes, dac: &DacTargets, unit: &DacUnitSizes, tab
         let gm2 = point.gm / (1.0 + (point.gmb + point.gds) * rs);
         let x = gm2 * rs;
         let vdsat = source.at(vb, (VDD - tail_node - drop).max(source.table.vds[0]), 0.0)?.vdss;
+        let m2_vsd = input_cm + point.vsg - sizes.vff;
+        let m2_vdsat = pair.at(point.vsg, m2_vsd.clamp(pair.table.vds[0], 1.2), point.vsb)?.vdss;
         codes.push(CodePoint {
             code,
             unit_current,
@@ -380,9 +412,10 @@ pub fn predict(sizes: &CmAdjustSizes, dac: &DacTargets, unit: &DacUnitSizes, tab
             x,
             gm: gm2 / (1.0 + x),
             stack: tail_node + vdsat + drop,
+            m2_margin: m2_vsd - m2_vdsat,
         });
     }
-    Ok(CornerPrediction { corner: corner.clone(), rs, codes })
+    Ok(CornerPrediction { corner: corner.clone(), rs, input_cm, codes })
 }
 
 fn mirror_vgs(slice: &Slice, mirror: &Device, current: f64) -> Result<f64, Error> {
@@ -396,9 +429,12 @@ fn mirror_vgs(slice: &Slice, mirror: &Device, current: f64) -> Result<f64, Error
 /// The checks of the stage at one corner: the code-63 stack (input CM, VSG
 /// of M1, the Rs drop and VDsat of the DAC unit with its switch drop) within
 /// the supply, the Gm ratio and x at code 63 within their limits.
-pub fn judge(prediction: &CornerPrediction, limits: &Limits) -> Result<(), Error> {
+pub fn judge(prediction: &CornerPrediction, limits: &Limits, compliance: f64) -> Result<(), Error> {
     let top = &prediction.codes[CODES as usize - 1];
     let name = &prediction.corner.name;
+    if top.tail_node > compliance {
+        return Err(format!("cm_adjust at {}: the tail sits at {:.3} V at code 63, above the DAC's compliance of {} V", name, top.tail_node, compliance).into());
+    }
     if top.stack > VDD {
         return Err(format!("cm_adjust at {}: the code-63 stack needs {:.3} V, more than {} V", name, top.stack, VDD).into());
     }
@@ -407,6 +443,14 @@ pub fn judge(prediction: &CornerPrediction, limits: &Limits) -> Result<(), Error
     }
     if top.x < limits.x_min || top.x > limits.x_max {
         return Err(format!("cm_adjust at {}: x = Gm2 Rs at code 63 is {:.3}, outside {} to {}", name, top.x, limits.x_min, limits.x_max).into());
+    }
+    let worst = prediction.codes.iter().fold(&prediction.codes[0], |w, c| if c.m2_margin < w.m2_margin { c } else { w });
+    if worst.m2_margin < limits.saturation_margin_min {
+        return Err(format!(
+            "cm_adjust at {}: M2 is {:.0} mV above VDsat at code {}, less than {:.0} mV",
+            name, 1e3 * worst.m2_margin, worst.code, 1e3 * limits.saturation_margin_min
+        )
+        .into());
     }
     Ok(())
 }
@@ -421,14 +465,19 @@ pub fn report(sizes: &CmAdjustSizes, predictions: &[CornerPrediction]) -> String
         text.push_str(&format!("  {:<15} w={}u l={}u ng={}\n", name, d.w, d.l, d.ng));
     }
     text.push_str(&format!("  Rs              rppd w={}u l={}u, {:.1} Ohm\n", sizes.rs.w, sizes.rs.l, sizes.rs_ohm));
-    text.push_str(&format!("  input CM {} V, VFF {} V, I0 {} uA, IBOUT {} uA, IBDAC {} uA ({} reference units)\n", sizes.input_cm, sizes.vff, sizes.i0_ua, sizes.ibout_ua, sizes.ibdac_ua, sizes.reference_units));
+    text.push_str(&format!(
+        "  input CM from a replica of M1 at {} uA, source at {} V; VFF {} V, I0 {} uA, IBOUT {} uA, IBDAC {} uA ({} reference units)\n",
+        sizes.replica_ua, sizes.source_level, sizes.vff, sizes.i0_ua, sizes.ibout_ua, sizes.ibdac_ua, sizes.reference_units
+    ));
 
-    text.push_str("\ncm_adjust per corner at code 63\n  corner   Rs Ohm  tail uA  VT V    VSG V   stack V  x      Gm(0) uS  Gm(63) uS  ratio\n");
+    text.push_str("\ncm_adjust per corner at code 63\n  corner   in CM V  Rs Ohm  tail uA  VT V    VSG V   stack V  x      Gm(0) uS  Gm(63) uS  ratio  M2 margin mV (worst code)\n");
     for p in predictions {
         let (low, top) = (&p.codes[0], &p.codes[CODES as usize - 1]);
+        let worst = p.codes.iter().fold(&p.codes[0], |w, c| if c.m2_margin < w.m2_margin { c } else { w });
         text.push_str(&format!(
-            "  {:<8} {:<7.0} {:<8.2} {:<7.3} {:<7.3} {:<8.3} {:<6.3} {:<9.2} {:<10.2} {:.3}\n",
-            p.corner.name, p.rs, 1e6 * top.tail, top.tail_node, top.vsg, top.stack, top.x, 1e6 * low.gm, 1e6 * top.gm, p.ratio()
+            "  {:<8} {:<8.3} {:<7.0} {:<8.2} {:<7.3} {:<7.3} {:<8.3} {:<6.3} {:<9.2} {:<10.2} {:<6.3} {:.0} ({})\n",
+            p.corner.name, p.input_cm, p.rs, 1e6 * top.tail, top.tail_node, top.vsg, top.stack, top.x, 1e6 * low.gm, 1e6 * top.gm, p.ratio(),
+            1e3 * worst.m2_margin, worst.code
         ));
     }
     text.push_str("\nx = Gm2 Rs for every code\n  code ");
@@ -452,7 +501,7 @@ pub fn predictions_csv(sizes: &CmAdjustSizes, predictions: &[CornerPrediction], 
     for p in predictions {
         let name = &p.corner.name;
         text.push_str(&format!("{},rs,,{:.6e}\n{},ibdac,,{:.6e}\n{},ibout,,{:.6e}\n", name, p.rs, name, sizes.ibdac_ua * 1e-6, name, sizes.ibout_ua * 1e-6));
-        text.push_str(&format!("{},vincm,,{}\n{},vff,,{}\n", name, sizes.input_cm, name, sizes.vff));
+        text.push_str(&format!("{},vincm,,{:.6e}\n{},vff,,{}\n", name, p.input_cm, name, sizes.vff));
         for c in &p.codes {
             text.push_str(&format!("{},gm,{},{:.6e}\n{},x,{},{:.6e}\n{},tail,{},{:.6e}\n", name, c.code, c.gm, name, c.code, c.x, name, c.code, c.tail));
         }
@@ -462,12 +511,16 @@ pub fn predictions_csv(sizes: &CmAdjustSizes, predictions: &[CornerPrediction], 
 
 pub fn bias_deck(sizes: &CmAdjustSizes, generator: &str) -> String {
     format!(
-        "* cm_adjust_bias.sp  {}\n.param ibdac={:.4e} ibout={:.4e} vincm={} vff={}\n",
+        "* cm_adjust_bias.sp  {}\n.param ibdac={:.4e} ibout={:.4e} vff={} vsource={} ireplica={:.4e}\n.param wpair={}u lpair={}u ngpair={}\n",
         generator,
         sizes.ibdac_ua * 1e-6,
         sizes.ibout_ua * 1e-6,
-        sizes.input_cm,
-        sizes.vff
+        sizes.vff,
+        sizes.source_level,
+        sizes.replica_ua * 1e-6,
+        sizes.pair.w,
+        sizes.pair.l,
+        sizes.pair.ng
     )
 }
 
@@ -480,30 +533,56 @@ mod tests {
     use super::*;
 
     fn prediction(stack: f64, low_gm: f64, top_gm: f64, x: f64) -> CornerPrediction {
-        let point = |code, gm| CodePoint { code, unit_current: 0.7e-6, tail: 1e-5, tail_node: 0.8, vsg: 0.5, vsd: 0.4, vsb: 0.05, gm2: gm, x, gm, stack };
+        let point = |code, gm| CodePoint { code, unit_current: 0.7e-6, tail: 1e-5, tail_node: 0.8, vsg: 0.5, vsd: 0.4, vsb: 0.05, gm2: gm, x, gm, stack, m2_margin: 0.1 };
         let mut codes: Vec<CodePoint> = (0..CODES).map(|c| point(c, low_gm)).collect();
         codes[CODES as usize - 1] = point(CODES - 1, top_gm);
-        CornerPrediction { corner: Corner { name: "ss_cold".into(), process: "ss".into(), temp: -40.0, res: "wcs".into() }, rs: 3000.0, codes }
+        CornerPrediction { corner: Corner { name: "ss_cold".into(), process: "ss".into(), temp: -40.0, res: "wcs".into() }, rs: 3000.0, input_cm: 0.3, codes }
+    }
+
+    fn judge_default(p: &CornerPrediction, limits: &Limits) -> Result<(), Error> {
+        judge(p, limits, 0.95)
+    }
+
+    #[test]
+    fn a_tail_just_above_the_compliance_fails() {
+        let mut p = prediction(1.0, 1.0, 3.0, 1.0);
+        p.codes[63].tail_node = 0.949;
+        assert!(judge(&p, &limits(), 0.95).is_ok());
+        p.codes[63].tail_node = 0.951;
+        assert!(judge(&p, &limits(), 0.95).unwrap_err().0.contains("above the DAC's compliance"));
     }
 
     fn limits() -> Limits {
-        Limits { ratio_min: 2.5, x_min: 0.5, x_max: 1.5 }
+        Limits { ratio_min: 2.5, x_min: 0.5, x_max: 1.5, saturation_margin_min: 0.05 }
+    }
+
+    #[test]
+    fn an_m2_margin_just_below_its_limit_fails_and_names_the_code() {
+        let mut p = prediction(1.0, 1.0, 3.0, 1.0);
+        p.codes[7].m2_margin = 0.051;
+        assert!(judge_default(&p, &limits()).is_ok());
+        p.codes[7].m2_margin = 0.049;
+        p.codes[9].m2_margin = 0.030;
+        assert!(judge_default(&p, &limits()).unwrap_err().0.contains("30 mV above VDsat at code 9"));
+        p.codes[9].m2_margin = 0.049;
+        p.codes[7].m2_margin = 0.030;
+        assert!(judge_default(&p, &limits()).unwrap_err().0.contains("at code 7"));
     }
 
     #[test]
     fn a_stack_just_past_the_supply_fails_and_names_the_corner() {
-        assert!(judge(&prediction(1.199, 1.0, 3.0, 1.0), &limits()).is_ok());
-        let error = judge(&prediction(1.201, 1.0, 3.0, 1.0), &limits()).unwrap_err();
+        assert!(judge_default(&prediction(1.199, 1.0, 3.0, 1.0), &limits()).is_ok());
+        let error = judge_default(&prediction(1.201, 1.0, 3.0, 1.0), &limits()).unwrap_err();
         assert!(error.0.contains("cm_adjust at ss_cold: the code-63 stack needs 1.201 V"), "{}", error);
     }
 
     #[test]
     fn ratio_and_x_just_past_their_limits_fail() {
-        assert!(judge(&prediction(1.0, 1.0, 2.51, 1.0), &limits()).is_ok());
-        assert!(judge(&prediction(1.0, 1.0, 2.49, 1.0), &limits()).unwrap_err().0.contains("Gm(63) / Gm(0) is 2.490"));
-        assert!(judge(&prediction(1.0, 1.0, 3.0, 0.49), &limits()).unwrap_err().0.contains("outside 0.5 to 1.5"));
-        assert!(judge(&prediction(1.0, 1.0, 3.0, 1.51), &limits()).is_err());
-        assert!(judge(&prediction(1.0, 1.0, 3.0, 1.49), &limits()).is_ok());
+        assert!(judge_default(&prediction(1.0, 1.0, 2.51, 1.0), &limits()).is_ok());
+        assert!(judge_default(&prediction(1.0, 1.0, 2.49, 1.0), &limits()).unwrap_err().0.contains("Gm(63) / Gm(0) is 2.490"));
+        assert!(judge_default(&prediction(1.0, 1.0, 3.0, 0.49), &limits()).unwrap_err().0.contains("outside 0.5 to 1.5"));
+        assert!(judge_default(&prediction(1.0, 1.0, 3.0, 1.51), &limits()).is_err());
+        assert!(judge_default(&prediction(1.0, 1.0, 3.0, 1.49), &limits()).is_ok());
     }
 
     #[test]

@@ -4,6 +4,7 @@
 
 pub mod check;
 pub mod cm_adjust;
+pub mod compose;
 pub mod design;
 pub mod layout;
 pub mod netlist;

@@ -5,7 +5,7 @@
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-use horim::{check, cm_adjust, design, netlist, placement, size, spice, sweep, table_check, tile, Error};
+use horim::{check, cm_adjust, compose, design, netlist, placement, size, spice, sweep, table_check, tile, Error};
 
 const USAGE: &str = "usage:
   horim tables [--grid FILE] [--out DIR] [--jobs N]
@@ -13,6 +13,7 @@ const USAGE: &str = "usage:
   horim predict [--design FILE] [--sizes JSON] [--limits FILE] [--tables DIR] [--out DIR]
   horim tile [--design FILE] [--sizes JSON] [--unit GDS] [--grid JSON] [--out GDS]
   horim netlist [--design FILE] [--sizes JSON] [--out DIR]
+  horim compose cm-adjust [--design FILE] [--grid JSON] [--out GDS]
   horim place [--design FILE]
   horim post gm-codes [--log FILE] [--predictions FILE] [--corner NAME]
   horim check centroid GDS [--design FILE]
@@ -95,7 +96,7 @@ fn run(args: &[String]) -> Result<String, Error> {
             let predictions = corners.iter().map(|c| cm_adjust::predict(&stage, &targets, &dac_unit, &stage_tables, c)).collect::<Result<Vec<_>, _>>()?;
             report.push_str(&format!("\n\n{}", cm_adjust::report(&stage, &predictions)));
             for prediction in &predictions {
-                cm_adjust::judge(prediction, &stage_targets.limits).map_err(|e| Error::from(format!("{}\n{}", report, e)))?;
+                cm_adjust::judge(prediction, &stage_targets.limits, targets.unit.out_max).map_err(|e| Error::from(format!("{}\n{}", report, e)))?;
             }
 
             let generator = format!("written by `horim size` from {}, {} and {}", options.design.display(), options.cm_adjust.display(), options.tables.display());
@@ -138,6 +139,18 @@ fn run(args: &[String]) -> Result<String, Error> {
             write(&out.join("dac_array.spice"), &netlist::dac_array(&sizes.dac_unit, &placement))?;
             write(&out.join("cm_adjust.spice"), &netlist::cm_adjust(&sizes.cm_adjust, &sizes.dac_unit))?;
             Ok(format!("netlist: {} and {}", out.join("dac_array.spice").display(), out.join("cm_adjust.spice").display()))
+        }
+        ["compose", "cm-adjust"] => {
+            let options = options(&args[2..])?;
+            let targets = design::read_dac(&options.design)?;
+            let grid = design::read_grid(&options.grid.unwrap_or_else(|| PathBuf::from("build/gds/dac_unit.json")))?;
+            let placement = placement::place(&targets.array)?;
+            let core = compose::read_core_frame(Path::new("build/gds/cm_adjust_core.json"))?;
+            let library = compose::cm_adjust(Path::new("build/gds/dac_array.gds"), Path::new("build/gds/cm_adjust_core.gds"), &core, &grid, &placement)?;
+            let out = options.out.unwrap_or_else(|| PathBuf::from("build/gds/cm_adjust.gds"));
+            create_parent(&out)?;
+            library.save(&out).map_err(|e| Error::from(format!("{}: {}", out.display(), e)))?;
+            Ok(format!("compose: {}", out.display()))
         }
         ["place", ..] => {
             let options = options(&args[1..])?;

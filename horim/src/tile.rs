@@ -38,6 +38,60 @@ pub struct Array {
     pub height: f64,
 }
 
+/// Where the tiler puts the array's rings, buses and output bar, in the
+/// array's own coordinates (origin at the lower left unit).
+pub struct Frame {
+    pub width: f64,
+    pub height: f64,
+    pub bar_y: f64,
+    pub out_first_x: f64,
+    pub out_last_x: f64,
+    pub last_row_y: f64,
+}
+
+impl Frame {
+    pub fn new(grid: &UnitGrid, placement: &Placement) -> Frame {
+        let side = placement.side as f64;
+        let ring_count = (placement.side - core_side(placement)) / 2;
+        let height = side * grid.height;
+        Frame {
+            width: side * grid.width,
+            height,
+            bar_y: height + OUT_BAR,
+            out_first_x: ring_count as f64 * grid.width + grid.out_x,
+            out_last_x: (placement.side - ring_count - 1) as f64 * grid.width + grid.out_x,
+            last_row_y: (side - 1.0) * grid.height,
+        }
+    }
+
+    pub fn bus_x(&self, name: &str) -> Option<f64> {
+        BUSES.iter().position(|b| *b == name).map(|k| -(BUS_FIRST + k as f64 * BUS_PITCH))
+    }
+
+    /// Upper end of a bus.
+    pub fn bus_top(&self, grid: &UnitGrid, name: &str) -> Result<f64, Error> {
+        Ok(self.last_row_y + grid.track(name)? + 0.30)
+    }
+
+    /// The output bar, Metal2.
+    pub fn bar(&self) -> Rect {
+        Rect::new(self.out_first_x - 0.30, self.bar_y - OUT_BAR_WIDTH / 2.0, self.out_last_x + 0.30, self.bar_y + OUT_BAR_WIDTH / 2.0)
+    }
+
+    /// Upper sides of the n-well tie ring (VDD) and the substrate ring (VSS), Metal1.
+    pub fn ntap_top(&self) -> Rect {
+        Rect::new(-NTAP_INNER - RING_WIDTH, self.height + NTAP_INNER, self.width + NTAP_INNER + RING_WIDTH, self.height + NTAP_INNER + RING_WIDTH)
+    }
+
+    pub fn ptap_top(&self) -> Rect {
+        Rect::new(-PTAP_INNER - RING_WIDTH, self.height + PTAP_INNER, self.width + PTAP_INNER + RING_WIDTH, self.height + PTAP_INNER + RING_WIDTH)
+    }
+
+    pub fn top(&self) -> f64 {
+        self.bar_y + OUT_BAR_WIDTH / 2.0
+    }
+}
+
 pub fn tile(unit_gds: &Path, grid: &UnitGrid, sizes: &DacUnitSizes, placement: &Placement) -> Result<Array, Error> {
     let units = load(unit_gds)?;
     for name in [&grid.unit, &grid.dummy] {
@@ -130,17 +184,17 @@ pub fn tile(unit_gds: &Path, grid: &UnitGrid, sizes: &DacUnitSizes, placement: &
     }
 
     // output columns over the core, joined above the rings
+    let frame = Frame::new(grid, placement);
     let ring_count = (placement.side - core_side(placement)) / 2;
-    let bar_y = height + OUT_BAR;
-    let first_x = ring_count as f64 * pitch_x + grid.out_x;
-    let last_x = (placement.side - ring_count - 1) as f64 * pitch_x + grid.out_x;
+    let bar_y = frame.bar_y;
+    let first_x = frame.out_first_x;
     for col in ring_count..placement.side - ring_count {
         let x = col as f64 * pitch_x + grid.out_x;
         let bottom = ring_count as f64 * pitch_y + grid.out_y - 0.30;
         top.rect(METAL3, Rect::new(x - grid.column_width / 2.0, bottom, x + grid.column_width / 2.0, bar_y + 0.20));
         via2(&mut top, x, bar_y);
     }
-    top.rect(METAL2, Rect::new(first_x - 0.30, bar_y - OUT_BAR_WIDTH / 2.0, last_x + 0.30, bar_y + OUT_BAR_WIDTH / 2.0));
+    top.rect(METAL2, frame.bar());
     top.port((METAL2_PIN, METAL2_TEXT), "OUT", Rect::new(first_x - 0.30, bar_y - OUT_BAR_WIDTH / 2.0, first_x + 0.30, bar_y + OUT_BAR_WIDTH / 2.0));
 
     // supply pins on the rings
@@ -204,11 +258,11 @@ fn ring(cell: &mut CellBuilder, width: f64, height: f64, inner: f64, substrate: 
     }
 }
 
-fn via1(cell: &mut CellBuilder, x: f64, y: f64) {
+pub fn via1(cell: &mut CellBuilder, x: f64, y: f64) {
     cell.rect(VIA1, Rect::centred(x, y, VIA, VIA));
 }
 
-fn via2(cell: &mut CellBuilder, x: f64, y: f64) {
+pub fn via2(cell: &mut CellBuilder, x: f64, y: f64) {
     cell.rect(VIA2, Rect::centred(x, y, VIA, VIA));
     cell.rect(METAL3, Rect::centred(x, y, 0.29, 0.29));
 }
