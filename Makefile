@@ -7,6 +7,11 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export CARGO_HOME ?= $(CURDIR)/.cargo-home
 
 HORIM   := target/release/horim
+
+# The kit's PCell library writes a file of a fixed name in /tmp and deletes
+# it, so two KLayout runs that start together can lose the PCells. Every
+# KLayout run of the build takes this lock, also across fault copies.
+KLAYOUT := flock /tmp/horim-klayout.lock env KLAYOUT_PATH=$(KLAYOUT_PATH) klayout
 SOURCES := Cargo.toml Cargo.lock horim/Cargo.toml $(wildcard horim/src/*.rs)
 TABLES  := build/tables/sg13_lv_pmos_tt.tbl
 
@@ -14,7 +19,7 @@ TABLES  := build/tables/sg13_lv_pmos_tt.tbl
 # Build
 # ---------------------------------------------------------------------------
 
-all: build/netlist/dac_array.spice build/gds/dac_array.gds build/horim/predictions.csv
+all: build/netlist/dac_array.spice build/gds/dac_array.gds build/horim/predictions.csv build/gds/cm_adjust.gds
 
 # One target stands for every table that `horim tables` writes in one run.
 # The tables and sizes follow their own sources, so that a change elsewhere
@@ -33,10 +38,16 @@ $(HORIM): $(SOURCES)
 	touch $@
 
 build/gds/dac_unit.gds build/gds/dac_unit.json &: cells/dac_unit.py build/horim/sizes.json
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r cells/dac_unit.py -rd sizes=build/horim/sizes.json -rd out=build/gds
+	$(KLAYOUT) -zz -r cells/dac_unit.py -rd sizes=build/horim/sizes.json -rd out=build/gds
 
 build/gds/dac_array.gds: build/gds/dac_unit.gds build/gds/dac_unit.json build/horim/sizes.json design/dac.toml $(HORIM)
 	$(HORIM) tile
+
+build/gds/cm_adjust_core.gds build/gds/cm_adjust_core.json &: cells/cm_adjust_core.py build/horim/sizes.json
+	$(KLAYOUT) -zz -r cells/cm_adjust_core.py -rd sizes=build/horim/sizes.json -rd out=build/gds
+
+build/gds/cm_adjust.gds: build/gds/cm_adjust_core.gds build/gds/cm_adjust_core.json build/gds/dac_array.gds build/gds/dac_unit.json $(HORIM)
+	$(HORIM) compose cm-adjust
 
 build/netlist/dac_array.spice build/netlist/cm_adjust.spice &: build/horim/sizes.json design/dac.toml $(HORIM)
 	$(HORIM) netlist
@@ -99,7 +110,7 @@ $(SIZE_RUNS): unit-size-%:
 	rm -rf $$out $$result $$result.part $(SIZES_DIR)/$$name.failed; \
 	mkdir -p $$out; \
 	\
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r cells/dac_unit.py \
+	$(KLAYOUT) -zz -r cells/dac_unit.py \
 	    -rd sizes=tests/cases/dac_sizes/$$name.toml -rd out=$$out > $$out/unit.log 2>&1; \
 	status=$$?; \
 	if [ $$status -ne 0 ] || [ ! -f $$out/dac_unit.gds ]; then \

@@ -23,7 +23,7 @@ below.
    ==============  ======  ======  ========  ==========================
    Device          W (um)  L (um)  Fingers   Terminals
    ==============  ======  ======  ========  ==========================
-   Current source  0.5     2.0     1         D = MID, G = VB, S = B = VDD
+   Current source  2.0     2.0     1         D = MID, G = VB, S = B = VDD
    Switch          0.5     0.13    1         D = OUT, G = SWNk, S = MID
    ==============  ======  ======  ========  ==========================
 
@@ -69,7 +69,7 @@ of its pairs placed so far, so that every group spreads over every radius.
 =========
 
 The unit cell is drawn by cells/dac_unit.py from the kit's SG13_dev ``pmos``
-PCell. With the sizes above it is 5.99 um wide and 7.21 um high. The devices
+PCell. With the sizes above it is 5.99 um wide and 8.20 um high. The devices
 sit in the lower part of the cell; nine horizontal Metal2 tracks run above
 them and abut from cell to cell. The tracks and their heights in the cell are given below.
 
@@ -99,12 +99,12 @@ is static while the block runs.
 
 Every unit has its own n-well tie under the VDD track, because the kit's
 latch-up rule LU.a allows at most 20 um from any p+ diffusion in the n-well
-to a tie, and the array is 66 um wide. The array is then surrounded by an
+to a tie, and the array is 66 um wide and 90 um high. The array is then surrounded by an
 n-well tie ring (0.6 um outside the units) and a substrate ring of Activ,
 pSD, Cont and Metal1 (2.4 um outside). Row tracks carry VDD onto the well
 tie ring and VSS onto the substrate ring at both ends, and VB and SWN0 to
-SWN5 to Metal3 buses on the left. The cell measures 77.79 um x 86.41 um
-(``horim tile``), and 6738 um2 by the sign-off figure ``dac_array.area_um2``.
+SWN5 to Metal3 buses on the left. The cell measures 77.79 um x 97.30 um
+(``horim tile``).
 
 The array pins lie on three metals and on three sides: VB and SWN0 to SWN5
 on the Metal3 buses at the left, OUT on the Metal2 bar at the top, and VDD
@@ -150,29 +150,20 @@ kit's latch-up rules (LU.a, LU.b) only ask for a tie within 20 um. Both
 checks print the group or the place that failed.
 
 On the built array (``make test``, run of 2026-12-20) every group lies
-0.0000 um from the centre (b5 is named), and the ring is closed with 864
-contacts, the largest gap 0.600 um along it. The faults centroid_break and
+0.0000 um from the centre (b5 is named), and the ring is closed with 924
+contacts, the largest gap 0.645 um along it. The faults centroid_break and
 guard_ring_removed (tests/faults/) are caught by the two checks in
 ``signoff run``.
 
 5. Sign-off
 ===========
 
-``signoff run signoff/cm_control.toml`` on this array passed drc, lvs (242
-devices and 10 ports match) and pex (2078 fF of wiring capacitance). The
-times of the run of 2026-12-20 on this machine (8 cores) are given below;
-the first run had no faults listed and ran alone.
-
-.. table:: Sign-off times of dac_array
-
-   =====  ==============  ==========================
-   Check  Alone (s)       With the two faults (s)
-   =====  ==============  ==========================
-   drc    14              34
-   lvs    3               6
-   pex    3               6
-   faults                 110
-   =====  ==============  ==========================
+``signoff run signoff/cm_control.toml`` on this array (run of 2026-12-20 on
+this machine, 8 cores) passed drc, lvs (242 devices and 10 ports match) and
+pex (1582 fF of wiring capacitance); the sign-off figure
+``dac_array.area_um2`` is 7586 um2. The checks of both listed cells took
+20 s (drc), 3 s (lvs) and 3 s (pex), and the six faults of the configuration
+142 s together.
 
 6. Unit sizing
 ==============
@@ -190,7 +181,7 @@ targets of design/dac.toml, which are listed below.
    ==============================  ====================================
    Unit current Iu                 0.7 uA
    3 sqrt(63) sigma(I)/I           0.5 or less
-   OUT level, highest              0.85 V (compliance of the array)
+   OUT level, highest              0.95 V (compliance of the array)
    Source VSD above VDsat          50 mV or more, every corner
    Switch drop at Iu               20 mV or less, every corner
    Candidates                      gm/ID 6 to 12, L 0.5 to 4 um,
@@ -219,31 +210,36 @@ report. The chosen unit of the run of 2026-12-20 is given below.
    ===============================  ===============================
    Figure                           Value
    ===============================  ===============================
-   Source                           0.5 um / 2 um, one finger
-   gm/ID at tt 27 C                 7.84
-   sigma(I)/I, predicted            1.93 %
-   3 sqrt(63) sigma(I)/I            0.46
-   Worst saturation margin          70 mV (ss 125 C)
+   Source                           2 um / 2 um, one finger
+   gm/ID at tt 27 C                 13.17
+   sigma(I)/I, predicted            1.48 %
+   3 sqrt(63) sigma(I)/I            0.35
+   Worst saturation margin          54 mV (ss 125 C)
    Switch                           0.5 um / 0.13 um, one finger
-   Worst switch drop                8.5 mV (ss -40 C)
+   Worst switch drop                5.5 mV (ss 125 C)
    ===============================  ===============================
+
+The compliance of 0.95 V comes from the CM adjust stage, whose pair sources
+sit near 0.84 V so that M2 stays in saturation with its drain on VFF
+(doc/cm_adjust.rst). It leaves the unit 0.25 V, which a unit at gm/ID 13
+uses with 54 mV to spare at ss 125 C.
 
 The prediction of sigma(I)/I was compared with a second simulation.
 studies/dac/unit_mismatch.py places 200 units of the chosen size under one
-diode with the kit's mismatch models (seed 11, 0.7 uA, OUT at 0.85 V,
+diode with the kit's mismatch models (seed 11, 0.7 uA, OUT at 0.95 V,
 27 C). Its figures of the run of 2026-12-20 are given below; at tt they lie
-3 % below the prediction, inside the spread of a 200-sample estimate.
+6 % above the prediction, inside the spread of a 200-sample estimate.
 
 .. table:: Unit current spread, Monte Carlo
 
    ======  ===========  ==============  ====================
    Corner  Iu (uA)      sigma(I)/I (%)  3 sqrt(63) sigma/I
    ======  ===========  ==============  ====================
-   tt      0.690        1.88            0.45
-   ss      0.670        1.78            0.42
-   ff      0.677        1.91            0.45
+   tt      0.678        1.56            0.37
+   ss      0.673        1.45            0.35
+   ff      0.693        1.46            0.35
    ======  ===========  ==============  ====================
 
-This is a study of the unit alone. The Monte Carlo bench of the smallest Gm
-step on the ``cm_adjust`` schematic is not written yet and stands in
-signoff/pending.
+This is a study of the unit alone. The whole array is held to monotonic
+steps under mismatch by the own row ``gm_min_step_mismatch_pct`` on the
+extracted ``cm_adjust`` (doc/cm_adjust.rst).

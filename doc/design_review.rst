@@ -33,10 +33,11 @@ The serious findings are listed in the following table.
      - NMOS source followers shift the amplifier outputs down; VCMA comes
        from a replica. HORIM checks the code-63 stack and the amplifier stack
        at every corner and fails the sizing when either does not fit.
-     - Not built yet. The stack check with its unit case just past the limit
-       and the gm_codes bench at ss_cold, ss_hot and ff_hot come with the
-       CM adjust stage (``horim:cell:cm_adjust``,
-       ``cm_control:spec:gm_ratio``).
+     - ``horim size`` checks the code-63 stack at every corner and fails,
+       naming the corner (unit test
+       ``a_stack_just_past_the_supply_fails_and_names_the_corner``); the
+       worst stack is 1.138 V at ss_hot. gm_codes runs at all five corners
+       on the extracted ``cm_adjust`` in ``signoff run`` (doc/cm_adjust.rst).
    * - S2
      - A 3.6 ns P1 at 250 MS/s spans a node reset. The sensor gate returns to
        VB and only the sink pulls the output back, which takes about 6 ns.
@@ -67,8 +68,10 @@ The serious findings are listed in the following table.
        With x = Gm2 Rs below 0.35 the Gm error stays under 15 % anyway.
      - The strap is drawn in the cm_adjust cell script. x at code 63 lies
        between 0.5 and 1.5 at every corner and HORIM prints it.
-     - Not built yet (``horim:fault:rs_short_lvs``,
-       ``horim:fault:rs_short_gain``).
+     - The faults rs_short_lvs and rs_short_gain (tests/faults/rs_short.patch
+       on cells/cm_adjust_core.py) in every ``signoff run``; x at code 63
+       lies between 0.62 and 1.00 and ``horim predict`` prints it for every
+       code and corner (doc/cm_adjust.rst).
    * - S6
      - gm/ID against VGS has two roots for a target below its peak (one in
        leakage, with an absurd width) and none above it.
@@ -205,11 +208,12 @@ adds is kept with the part it concerns.
        (2 um / 2 um in 2 fingers) gave sigma(I)/I of 1.58 % at tt, so
        3 sqrt(63) sigma/I was 0.38 (a Monte Carlo study of 200 units).
      - Rule: HORIM sizes the unit for 3 sqrt(63) sigma(I)/I below 1. Done:
-       ``horim size`` asks for 0.5 or less and gives 0.46, and a Monte Carlo
-       study of 200 units gives 0.45 at tt (doc/dac_array.rst, Section 6).
-       The own Monte Carlo bench of the smallest Gm step on the
-       ``cm_adjust`` schematic is not built yet
-       (``horim:review:dac_step_mc``).
+       ``horim size`` asks for 0.5 or less and gives 0.35, and a Monte Carlo
+       study of 200 units gives 0.37 at tt (doc/dac_array.rst, Section 6).
+       The own row ``gm_min_step_mismatch_pct`` runs gm_codes with 40
+       mismatch samples on the extracted ``cm_adjust`` in ``signoff run
+       signoff/cm_control.toml`` (run of 2026-12-20: every sample 39.4 % or
+       more, doc/cm_adjust.rst).
    * - R6
      - The run budget counts offset samples at one corner, while the row
        binds at five; 275 runs at 40 s would take 92 minutes on two cores.

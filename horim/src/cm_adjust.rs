@@ -329,6 +329,9 @@ struct PairPoint {
 #[derive(Clone, Debug)]
 pub struct CodePoint {
     pub code: u32,
+    pub gm1: f64,
+    pub gmb1: f64,
+    pub gds1: f64,
     pub unit_current: f64,
     pub tail: f64,
     pub tail_node: f64,
@@ -402,6 +405,9 @@ pub fn predict(sizes: &CmAdjustSizes, dac: &DacTargets, unit: &DacUnitSizes, tab
         let m2_vdsat = pair.at(point.vsg, m2_vsd.clamp(pair.table.vds[0], 1.2), point.vsb)?.vdss;
         codes.push(CodePoint {
             code,
+            gm1: point.gm,
+            gmb1: point.gmb,
+            gds1: point.gds,
             unit_current,
             tail: 2.0 * half,
             tail_node,
@@ -480,6 +486,14 @@ pub fn report(sizes: &CmAdjustSizes, predictions: &[CornerPrediction]) -> String
             1e3 * worst.m2_margin, worst.code
         ));
     }
+    text.push_str("\nM1 at code 0 (all fingers), for a hand calculation of Gm\n  corner   in CM V  half tail uA  VSG V   VSD V   VSB V   gm uS    gmb uS   gds uS   Rs Ohm  Gm uS\n");
+    for p in predictions {
+        let c = &p.codes[0];
+        text.push_str(&format!(
+            "  {:<8} {:<8.4} {:<13.4} {:<7.4} {:<7.4} {:<7.4} {:<8.3} {:<8.3} {:<8.4} {:<7.1} {:.3}\n",
+            p.corner.name, p.input_cm, 0.5e6 * c.tail, c.vsg, c.vsd, c.vsb, 1e6 * c.gm1, 1e6 * c.gmb1, 1e6 * c.gds1, p.rs, 1e6 * c.gm
+        ));
+    }
     text.push_str("\nx = Gm2 Rs for every code\n  code ");
     for p in predictions {
         text.push_str(&format!(" {:>8}", p.corner.name));
@@ -533,7 +547,7 @@ mod tests {
     use super::*;
 
     fn prediction(stack: f64, low_gm: f64, top_gm: f64, x: f64) -> CornerPrediction {
-        let point = |code, gm| CodePoint { code, unit_current: 0.7e-6, tail: 1e-5, tail_node: 0.8, vsg: 0.5, vsd: 0.4, vsb: 0.05, gm2: gm, x, gm, stack, m2_margin: 0.1 };
+        let point = |code, gm| CodePoint { code, gm1: gm, gmb1: 0.0, gds1: 0.0, unit_current: 0.7e-6, tail: 1e-5, tail_node: 0.8, vsg: 0.5, vsd: 0.4, vsb: 0.05, gm2: gm, x, gm, stack, m2_margin: 0.1 };
         let mut codes: Vec<CodePoint> = (0..CODES).map(|c| point(c, low_gm)).collect();
         codes[CODES as usize - 1] = point(CODES - 1, top_gm);
         CornerPrediction { corner: Corner { name: "ss_cold".into(), process: "ss".into(), temp: -40.0, res: "wcs".into() }, rs: 3000.0, input_cm: 0.3, codes }

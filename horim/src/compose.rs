@@ -11,7 +11,7 @@ use serde::Deserialize;
 use crate::design::UnitGrid;
 use crate::layout::*;
 use crate::placement::Placement;
-use crate::tile::{via1, via2, Frame, BUSES};
+use crate::tile::{via1, Frame, BUSES};
 use crate::Error;
 
 // ---------------------------------------------------------------------------
@@ -20,8 +20,9 @@ use crate::Error;
 
 const WIRE: f64 = 0.40;
 const CORE_GAP: f64 = 3.60;
-const JOG_PITCH: f64 = 0.90;
-const SUPPLY_X: [f64; 2] = [1.40, 3.20];
+
+// the right-hand supply pin this far inside the unit grid's right edge
+const SUPPLY_INSET: f64 = 1.40;
 
 #[derive(Clone, Debug, Deserialize)]
 pub struct Pin {
@@ -100,8 +101,8 @@ fn merge(library: &mut GdsLibrary, other: &GdsLibrary, prefix: &str) -> Result<H
 // ---------------------------------------------------------------------------
 
 /// Places the core above the DAC array, with TAIL over the output bar and
-/// the core's supply pins over the right end of the rings, and wires TAIL,
-/// IBDAC (the array's VB bus) and the supplies.
+/// the core's supply pins over the right end of the rings, right of the bar,
+/// and wires TAIL, IBDAC (the array's VB bus) and the supplies.
 pub fn cm_adjust(array_gds: &Path, core_gds: &Path, core: &CoreFrame, grid: &UnitGrid, placement: &Placement) -> Result<GdsLibrary, Error> {
     let array = load(array_gds)?;
     let core_library = load(core_gds)?;
@@ -120,7 +121,7 @@ pub fn cm_adjust(array_gds: &Path, core_gds: &Path, core: &CoreFrame, grid: &Uni
     // core origin: supply pins over the ring ends right of the bar
     let (vdd, vss, tail) = (core.pin("VDD")?, core.pin("VSS")?, core.pin("TAIL")?);
     let supply_right = vdd.rect[2].max(vss.rect[2]);
-    let dx = ((frame.width - SUPPLY_X[0] - supply_right) / 0.005).round() * 0.005;
+    let dx = ((frame.width - SUPPLY_INSET - supply_right) / 0.005).round() * 0.005;
     let dy = ((frame.top() + CORE_GAP) / 0.005).round() * 0.005;
     let bar = frame.bar();
     let tail_rect = tail.rect(dx, dy);
@@ -142,21 +143,18 @@ pub fn cm_adjust(array_gds: &Path, core_gds: &Path, core: &CoreFrame, grid: &Uni
     // TAIL straight up from the bar
     top.rect(METAL2, Rect::new(tail_x - WIRE / 2.0, bar.y1, tail_x + WIRE / 2.0, tail_rect.y2));
 
-    // supplies: down from the core, over on Metal3, down to the rings
+    // supplies: straight down from the core to the rings
     let ntap = frame.ntap_top();
     let ptap = frame.ptap_top();
-    for (k, (pin, ring)) in [(vdd, ntap), (vss, ptap)].iter().enumerate() {
+    for (pin, ring) in [(vdd, ntap), (vss, ptap)] {
         let rect = pin.rect(dx, dy);
-        let x_pin = rect.centre().0;
-        let x_ring = frame.width - SUPPLY_X[k];
-        let jog = dy - 0.9 - k as f64 * JOG_PITCH;
-        let y_ring = ring.centre().1;
-        top.rect(METAL2, Rect::new(x_pin - WIRE / 2.0, jog - WIRE / 2.0, x_pin + WIRE / 2.0, rect.y2));
-        top.rect(METAL3, Rect::new(x_pin.min(x_ring) - WIRE / 2.0, jog - WIRE / 2.0, x_pin.max(x_ring) + WIRE / 2.0, jog + WIRE / 2.0));
-        via2(&mut top, x_pin, jog);
-        via2(&mut top, x_ring, jog);
-        top.rect(METAL2, Rect::new(x_ring - WIRE / 2.0, y_ring - WIRE / 2.0, x_ring + WIRE / 2.0, jog + WIRE / 2.0));
-        via1(&mut top, x_ring, y_ring);
+        let x = rect.centre().0;
+        if x + WIRE / 2.0 > ring.x2 {
+            return Err(format!("core: a supply pin at x {:.3} um lies beyond the ring, which ends at {:.3} um", x, ring.x2).into());
+        }
+        let y = ring.centre().1;
+        top.rect(METAL2, Rect::new(x - WIRE / 2.0, y - WIRE / 2.0, x + WIRE / 2.0, rect.y2));
+        via1(&mut top, x, y);
     }
 
     // IBDAC: the VB bus up the left side, over on Metal3 to the core

@@ -10,12 +10,14 @@ sub-1 V current-mode reference is the neighbour block.
 
 This release holds the gm/ID and rppd tables that HORIM builds with ngspice
 from the kit's models (`horim tables`, checked against direct points by
-`horim check tables`), the table-based sizing of the DAC unit (`horim size`),
-and the DAC unit cell with its 11 x 11 common-centroid array: the unit
-layout (KLayout Python on the kit's PCells), the tiler and netlist writer in
-Rust (`horim tile`, `horim netlist`), and the array's own layout checks
-(`horim check centroid`, `horim check guard-ring`). What is not built yet is
-listed in signoff/pending.
+`horim check tables`), the table-based sizing of the DAC unit and of the CM
+adjust stage (`horim size`), the Gm prediction for every DAC code and corner
+(`horim predict`), and two signed-off cells: the 11 x 11 common-centroid DAC
+array (`horim tile`, with its own checks `horim check centroid` and
+`horim check guard-ring`) and `cm_adjust`, its core drawn by
+cells/cm_adjust_core.py and placed above the array by
+`horim compose cm-adjust`. Schematics come from `horim netlist`. What is not
+built yet is listed in signoff/pending.
 
 ## Set-up and use
 
@@ -23,7 +25,7 @@ Two commands do all set-up on a fresh machine, from the project's root:
 
 | Command | Does |
 |---|---|
-| `make` | builds HORIM, the tables, the sizes, the unit cells, the array GDS and the netlists into build/ |
+| `make` | builds HORIM, the tables, the sizes and predictions, the layouts and the netlists into build/ |
 | `make test` | runs HORIM's tests, the table check, the own layout checks and `signoff run signoff/cm_control.toml` |
 
 `make unit-sizes` draws the DAC unit for every size case in
@@ -40,9 +42,9 @@ machine, which runs the kit's KLayout DRC, Magic and netgen LVS, extraction
 and ngspice. Only a last line of SIGNOFF PASS from `signoff run` is signed
 off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The committed schematic netlist/dac_array.spice is written by
-`target/release/horim netlist --out netlist` and must equal the one that
-`make` builds. The tables (about 160 MB) are built on every machine and
+The committed schematics netlist/dac_array.spice and netlist/cm_adjust.spice
+are written by `target/release/horim netlist --out netlist` and must equal
+the ones that `make` builds. The tables (about 160 MB) are built on every machine and
 never committed; doc/tables.rst describes them.
 
 ## Layout
@@ -51,7 +53,8 @@ never committed; doc/tables.rst describes them.
 |---|---|
 | horim/ | the Rust crate and the `horim` command |
 | design/ | design targets (TOML) |
-| cells/ | KLayout Python scripts of the unit cells |
+| cells/ | KLayout Python scripts of the unit cell and the cm_adjust core |
+| benches/ | ngspice sign-off benches |
 | netlist/ | committed schematics, written by `horim netlist` |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | studies/ | probe decks and scripts behind the documents |
