@@ -208,9 +208,9 @@ pins over the right-hand ends of the array's rings, and wires TAIL, IBDAC
                              diode in a VDD well
    ========================  ==================================================
 
-A substrate ring runs round the core on VSS. M1 and M2 share a common
-centroid (ABBA). With an odd finger count the two halves of M1 differ by one
-finger, and with an odd mirror finger count (5 here) M3 and M4 lie 0.28 um
+A substrate ring runs round the core on VSS. M1 is split into two halves on
+either side of M2, so that both share one centroid in one row. With an odd
+finger count the two halves of M1 would differ by one finger, and with an odd mirror finger count (5 here) M3 and M4 lie 0.28 um
 apart in centroid; the mirror error that this leaves is part of the model
 error below. The kit's ntap1 draws nBuLay around its Activ, which sets the
 3.2 um spacing between wells of different nets (NBL.c).
