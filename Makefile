@@ -37,13 +37,13 @@ $(HORIM): $(SOURCES)
 	cargo build --release --locked
 	touch $@
 
-build/gds/dac_unit.gds build/gds/dac_unit.json &: cells/dac_unit.py build/horim/sizes.json
+build/gds/dac_unit.gds build/gds/dac_unit.json &: cells/dac_unit.py cells/drawing.py build/horim/sizes.json
 	$(KLAYOUT) -zz -r cells/dac_unit.py -rd sizes=build/horim/sizes.json -rd out=build/gds
 
 build/gds/dac_array.gds: build/gds/dac_unit.gds build/gds/dac_unit.json build/horim/sizes.json design/dac.toml $(HORIM)
 	$(HORIM) tile
 
-build/gds/cm_adjust_core.gds build/gds/cm_adjust_core.json &: cells/cm_adjust_core.py build/horim/sizes.json
+build/gds/cm_adjust_core.gds build/gds/cm_adjust_core.json &: cells/cm_adjust_core.py cells/drawing.py build/horim/sizes.json
 	$(KLAYOUT) -zz -r cells/cm_adjust_core.py -rd sizes=build/horim/sizes.json -rd out=build/gds
 
 build/gds/cm_adjust.gds: build/gds/cm_adjust_core.gds build/gds/cm_adjust_core.json build/gds/dac_array.gds build/gds/dac_unit.json $(HORIM)
