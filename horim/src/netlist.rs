@@ -8,8 +8,16 @@ use crate::placement::Placement;
 
 pub const DAC_PORTS: [&str; 10] = ["VDD", "VSS", "VB", "OUT", "SWN0", "SWN1", "SWN2", "SWN3", "SWN4", "SWN5"];
 
+fn mos(model: &str, name: &str, terminals: [&str; 4], device: &Device) -> String {
+    format!("{} {} {} w={}u l={}u ng={}\n", name, terminals.join(" "), model, device.w, device.l, device.ng)
+}
+
 fn pmos(name: &str, drain: &str, gate: &str, source: &str, bulk: &str, device: &Device) -> String {
-    format!("{} {} {} {} {} sg13_lv_pmos w={}u l={}u ng={}\n", name, drain, gate, source, bulk, device.w, device.l, device.ng)
+    mos("sg13_lv_pmos", name, [drain, gate, source, bulk], device)
+}
+
+fn nmos(name: &str, drain: &str, gate: &str, source: &str, bulk: &str, device: &Device) -> String {
+    mos("sg13_lv_nmos", name, [drain, gate, source, bulk], device)
 }
 
 /// The DAC array schematic. Unit instances are named after their site
@@ -41,10 +49,6 @@ pub fn dac_array(sizes: &DacUnitSizes, placement: &Placement) -> String {
 }
 
 pub const CM_ADJUST_PORTS: [&str; 13] = ["VDD", "VSS", "INP", "INN", "VFF", "SWN0", "SWN1", "SWN2", "SWN3", "SWN4", "SWN5", "IBDAC", "IBOUT"];
-
-fn nmos(name: &str, drain: &str, gate: &str, source: &str, bulk: &str, device: &Device) -> String {
-    format!("{} {} {} {} {} sg13_lv_nmos w={}u l={}u ng={}\n", name, drain, gate, source, bulk, device.w, device.l, device.ng)
-}
 
 /// The CM adjust stage: the DAC array as a subcircuit for its tail, the
 /// degenerated PMOS pair with its bulk on the tail, the NMOS mirror and the
