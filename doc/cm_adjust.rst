@@ -77,17 +77,17 @@ below.
 
 .. table:: Sizes
 
-   ==================  ==============  ======  ======  =======
-   Device              Kind            W (um)  L (um)  Fingers
-   ==================  ==============  ======  ======  =======
-   M1, M2              sg13_lv_pmos    48      0.5     24
-   R1, R2              rppd            1       7.9     (2100 Ohm at tt)
-   M3, M4              sg13_lv_nmos    5       1       5
-   M0 (I0)             sg13_lv_pmos    4       1       4
-   I0 bias diode       sg13_lv_pmos    1       1       1
-   M_IFF replica       sg13_lv_nmos    0.5     1       1
-   DAC reference       4 DAC units     2 / 0.5 2 / 0.13  1
-   ==================  ==============  ======  ======  =======
+   ==================  ==============  ========  =========  =======  ================
+   Device              Kind            W (um)    L (um)     Fingers  Note
+   ==================  ==============  ========  =========  =======  ================
+   M1, M2              sg13_lv_pmos    48        0.5        24
+   R1, R2              rppd            1         7.9                 2100 Ohm at tt
+   M3, M4              sg13_lv_nmos    5         1          5
+   M0 (I0)             sg13_lv_pmos    4         1          4
+   I0 bias diode       sg13_lv_pmos    1         1          1
+   M_IFF replica       sg13_lv_nmos    0.5       1          1
+   DAC reference       sg13_lv_pmos    2 / 0.5   2 / 0.13   1        4 units, switch on
+   ==================  ==============  ========  =========  =======  ================
 
 The pair is sized for gm/ID 18 at code 63, in moderate inversion, so that
 its Gm grows faster than the square root of the tail. Rs is
@@ -97,16 +97,16 @@ is printed for every code in build/horim/predict_report.txt.
 
 .. table:: Stage at code 63
 
-   ========  =======  ======  =====  ======  =====  ======  ======  =====  =========
-   Corner    In CM V  Rs Ohm  VT V   VSG V   Stack  x       Gm(0)   Gm(63) Ratio
-                                             V              uS      uS
-   ========  =======  ======  =====  ======  =====  ======  ======  =====  =========
-   tt        0.457    2100    0.928  0.420   1.085  0.794   65.6    210.8  3.21
-   ss_cold   0.374    2286    0.929  0.499   1.062  0.979   78.2    216.4  2.77
-   ss_hot    0.482    2342    0.943  0.404   1.138  0.714   51.2    177.9  3.48
-   ff_cold   0.469    2286    0.928  0.403   1.057  0.995   78.0    218.2  2.80
-   ff_hot    0.581    1928    0.930  0.302   1.121  0.617   52.4    198.0  3.78
-   ========  =======  ======  =====  ======  =====  ======  ======  =====  =========
+   ========  =======  ======  =====  =====  =======  =====  =======  ========  =====
+   Corner    In CM V  Rs Ohm  VT V   VSG V  Stack V  x      Gm(0)    Gm(63)    Ratio
+                                                            (uS)     (uS)
+   ========  =======  ======  =====  =====  =======  =====  =======  ========  =====
+   tt        0.457    2100    0.928  0.420  1.085    0.794  65.6     210.8     3.21
+   ss_cold   0.374    2286    0.929  0.499  1.062    0.979  78.2     216.4     2.77
+   ss_hot    0.482    2342    0.943  0.404  1.138    0.714  51.2     177.9     3.48
+   ff_cold   0.469    2286    0.928  0.403  1.057    0.995  78.0     218.2     2.80
+   ff_hot    0.581    1928    0.930  0.302  1.121    0.617  52.4     198.0     3.78
+   ========  =======  ======  =====  =====  =======  =====  =======  ========  =====
 
 x at code 63 lies between 0.62 and 1.00 and the ratio Gm(63) / Gm(0) is
 2.77 or more at every corner, against the targets of 0.5 to 1.5 and 2.5.
@@ -153,7 +153,7 @@ smallest step in percent of the magnitude of the mean step, so that a Gm
 falling with the code gives a negative figure) and gm_ratio (largest over
 smallest signed Gm). ``horim post gm-codes`` reads that output and
 build/horim/predictions.csv for SIGNOFF_CORNER and prints
-gm_model_error_pct, the largest |simulated / predicted - 1| over the 64
+gm_model_error_pct, the largest magnitude of simulated / predicted - 1 over the 64
 codes, with its code.
 
 On the schematic (``signoff sim signoff/cm_control.toml gm_codes --corner

@@ -134,14 +134,14 @@ Four points are listed misses, given in the following table.
 
 .. table:: Listed misses of the table check
 
-   =====  ============================  ======  =====  ==================
-   Point  Device and corner             VDS     gm/ID  Error (gm/ID, id)
-   =====  ============================  ======  =====  ==================
-   9      sg13_lv_nmos ff -40 C, L 1    0.15 V  10.0   4.26 %, 5.23 %
-   18     sg13_lv_pmos ss 125 C, L 0.18 0.15 V  13.2   1.42 %, 3.46 %
-   28     sg13_lv_pmos ff 125 C, L 4    0.15 V  13.8   2.10 %, 3.75 %
-   29     sg13_lv_nmos ss -40 C, L 1    0.075 V 4.8    0.03 %, 5.92 %
-   =====  ============================  ======  =====  ==================
+   =====  ==============================  =======  =====  ==================
+   Point  Device and corner               VDS      gm/ID  Error (gm/ID, id)
+   =====  ==============================  =======  =====  ==================
+   9      sg13_lv_nmos ff -40 C, L 1      0.15 V   10.0   4.26 %, 5.23 %
+   18     sg13_lv_pmos ss 125 C, L 0.18   0.15 V   13.2   1.42 %, 3.46 %
+   28     sg13_lv_pmos ff 125 C, L 4      0.15 V   13.8   2.10 %, 3.75 %
+   29     sg13_lv_nmos ss -40 C, L 1      0.075 V  4.8    0.03 %, 5.92 %
+   =====  ==============================  =======  =====  ==================
 
 All four lie below the 0.2 V grid point, where id still bends with VDS and
 the straight line between grid points is short of it. Devices that HORIM
