@@ -114,6 +114,13 @@ The head resistance scales as 1 / W, and the sheet resistance per drawn
 square rises slightly with width because the model adds 6 nm to the drawn
 width.
 
+The 27 C figures were compared once with a hand calculation from the kit's
+model card (resistors_mod.lib and cornerRES.lib): a sheet of 260 Ohm (typ),
+234 Ohm (bcs) and 286 Ohm (wcs) over an effective width of 1.006 um gives
+258.4, 232.6 and 284.3 Ohm per drawn square, 0.6 % above the table, and the
+contact term rzspec / w of 35e-6 Ohm m gives 35.0 Ohm a head at 1 um, as in
+the table.
+
 4. Check against direct points
 ==============================
 

@@ -100,6 +100,29 @@ fn merge(library: &mut GdsLibrary, other: &GdsLibrary, prefix: &str) -> Result<H
 // Composition
 // ---------------------------------------------------------------------------
 
+/// Origin of the core: its right-hand supply pin SUPPLY_INSET inside the
+/// unit grid's right edge, so both supply pins lie over the rings, CORE_GAP
+/// above the array. Fails unless TAIL then lies over the output bar and both
+/// supply pins lie right of it.
+pub fn origin(frame: &Frame, core: &CoreFrame) -> Result<(f64, f64), Error> {
+    let (vdd, vss, tail) = (core.pin("VDD")?, core.pin("VSS")?, core.pin("TAIL")?);
+    let supply_right = vdd.rect[2].max(vss.rect[2]);
+    let dx = ((frame.width - SUPPLY_INSET - supply_right) / 0.005).round() * 0.005;
+    let dy = ((frame.top() + CORE_GAP) / 0.005).round() * 0.005;
+    let bar = frame.bar();
+    let tail_x = tail.rect(dx, dy).centre().0;
+    if tail_x - WIRE / 2.0 < bar.x1 || tail_x + WIRE / 2.0 > bar.x2 {
+        return Err(format!("core: TAIL at x {:.3} um does not lie over the output bar ({:.3} to {:.3} um)", tail_x, bar.x1, bar.x2).into());
+    }
+    for (name, pin) in [("VDD", vdd), ("VSS", vss)] {
+        let x = pin.rect(dx, dy).x1;
+        if x < bar.x2 + 1.0 {
+            return Err(format!("core: {} at x {:.3} um lies over the output bar, which ends at {:.3} um", name, x, bar.x2).into());
+        }
+    }
+    Ok((dx, dy))
+}
+
 /// Places the core above the DAC array, with TAIL over the output bar and
 /// the core's supply pins over the right end of the rings, right of the bar,
 /// and wires TAIL, IBDAC (the array's VB bus) and the supplies.
@@ -118,23 +141,11 @@ pub fn cm_adjust(array_gds: &Path, core_gds: &Path, core: &CoreFrame, grid: &Uni
     let names = merge(&mut library, &core_library, "core_")?;
     let core_top = names.get("cm_adjust_core").ok_or_else(|| Error::from(format!("{}: no cell cm_adjust_core", core_gds.display())))?;
 
-    // core origin: supply pins over the ring ends right of the bar
+    let (dx, dy) = origin(&frame, core)?;
     let (vdd, vss, tail) = (core.pin("VDD")?, core.pin("VSS")?, core.pin("TAIL")?);
-    let supply_right = vdd.rect[2].max(vss.rect[2]);
-    let dx = ((frame.width - SUPPLY_INSET - supply_right) / 0.005).round() * 0.005;
-    let dy = ((frame.top() + CORE_GAP) / 0.005).round() * 0.005;
     let bar = frame.bar();
     let tail_rect = tail.rect(dx, dy);
     let tail_x = tail_rect.centre().0;
-    if tail_x - WIRE / 2.0 < bar.x1 || tail_x + WIRE / 2.0 > bar.x2 {
-        return Err(format!("core: TAIL at x {:.3} um does not lie over the output bar ({:.3} to {:.3} um)", tail_x, bar.x1, bar.x2).into());
-    }
-    for (name, pin) in [("VDD", vdd), ("VSS", vss)] {
-        let x = pin.rect(dx, dy).x1;
-        if x < bar.x2 + 1.0 {
-            return Err(format!("core: {} at x {:.3} um lies over the output bar, which ends at {:.3} um", name, x, bar.x2).into());
-        }
-    }
 
     let mut top = CellBuilder::new("cm_adjust", &dates);
     top.reference("dac_array", 0.0, 0.0);
@@ -149,9 +160,6 @@ pub fn cm_adjust(array_gds: &Path, core_gds: &Path, core: &CoreFrame, grid: &Uni
     for (pin, ring) in [(vdd, ntap), (vss, ptap)] {
         let rect = pin.rect(dx, dy);
         let x = rect.centre().0;
-        if x + WIRE / 2.0 > ring.x2 {
-            return Err(format!("core: a supply pin at x {:.3} um lies beyond the ring, which ends at {:.3} um", x, ring.x2).into());
-        }
         let y = ring.centre().1;
         top.rect(METAL2, Rect::new(x - WIRE / 2.0, y - WIRE / 2.0, x + WIRE / 2.0, rect.y2));
         via1(&mut top, x, y);
@@ -180,4 +188,58 @@ pub fn cm_adjust(array_gds: &Path, core_gds: &Path, core: &CoreFrame, grid: &Uni
 
     library.structs.push(top.cell);
     Ok(library)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    // the built array: bar from 10.33 um to 58.85 um, rings to 67.09 um
+    // (VDD) and 68.89 um (VSS)
+    fn frame() -> Frame {
+        Frame { width: 65.89, height: 90.2, bar_y: 94.1, out_first_x: 10.63, out_last_x: 58.55, last_row_y: 82.0 }
+    }
+
+    fn core(tail_x: f64, vss_x: f64) -> CoreFrame {
+        let pin = |x: f64| Pin { layer: "Metal2".into(), rect: [x - 0.2, 0.0, x + 0.2, 0.6] };
+        let mut pins = BTreeMap::new();
+        pins.insert("TAIL".to_string(), pin(tail_x));
+        pins.insert("VSS".to_string(), pin(vss_x));
+        pins.insert("VDD".to_string(), pin(50.0));
+        CoreFrame { width: 51.0, height: 24.0, pins }
+    }
+
+    #[test]
+    fn the_core_sits_with_its_supplies_inside_the_right_edge() {
+        // VDD at 50.0 + dx = 64.29 um, so dx = 14.29 um
+        let (dx, dy) = origin(&frame(), &core(25.0, 47.0)).unwrap();
+        assert!((dx - 14.29).abs() < 1e-9 && (dy - (94.3 + 3.6)).abs() < 1e-9, "{} {}", dx, dy);
+    }
+
+    #[test]
+    fn a_tail_just_off_the_bar_fails() {
+        // the bar ends at 58.85 um; TAIL at 44.35 + 14.29 = 58.64 um fits with
+        // its 0.2 um half width, 44.40 does not
+        assert!(origin(&frame(), &core(44.35, 47.0)).is_ok());
+        assert!(origin(&frame(), &core(44.40, 47.0)).unwrap_err().0.contains("does not lie over the output bar"));
+        assert!(origin(&frame(), &core(-4.0, 47.0)).is_err());
+    }
+
+    #[test]
+    fn a_supply_just_over_the_bar_fails() {
+        // VSS x1 at 45.77 + 14.29 - 0.2 = 59.86 um, 1 um right of the bar's end
+        assert!(origin(&frame(), &core(25.0, 45.77)).is_ok());
+        assert!(origin(&frame(), &core(25.0, 45.75)).unwrap_err().0.contains("VSS at x"));
+    }
+
+    #[test]
+    fn missing_pins_and_missing_or_garbled_frames_fail() {
+        let mut partial = core(25.0, 47.0);
+        partial.pins.remove("TAIL");
+        assert!(origin(&frame(), &partial).unwrap_err().0.contains("no pin TAIL"));
+        assert!(read_core_frame(Path::new("no/such/core.json")).is_err());
+        let path = std::env::temp_dir().join(format!("horim_core_{}.json", std::process::id()));
+        std::fs::write(&path, "{\"width\": 1, \"pins\": ").unwrap();
+        assert!(read_core_frame(&path).is_err());
+    }
 }
