@@ -105,6 +105,8 @@ pub struct Corner {
     pub temp: f64,
     #[serde(default = "typical")]
     pub res: String,
+    #[serde(default = "typical")]
+    pub cap: String,
 }
 
 fn typical() -> String {
@@ -168,7 +170,7 @@ impl Tables {
 }
 
 pub fn nominal() -> Corner {
-    Corner { name: "nominal".into(), process: "tt".into(), temp: NOMINAL_TEMP, res: "typ".into() }
+    Corner { name: "nominal".into(), process: "tt".into(), temp: NOMINAL_TEMP, res: "typ".into(), cap: "typ".into() }
 }
 
 // ---------------------------------------------------------------------------
@@ -550,7 +552,7 @@ mod tests {
         let point = |code, gm| CodePoint { code, gm1: gm, gmb1: 0.0, gds1: 0.0, unit_current: 0.7e-6, tail: 1e-5, tail_node: 0.8, vsg: 0.5, vsd: 0.4, vsb: 0.05, gm2: gm, x, gm, stack, m2_margin: 0.1 };
         let mut codes: Vec<CodePoint> = (0..CODES).map(|c| point(c, low_gm)).collect();
         codes[CODES as usize - 1] = point(CODES - 1, top_gm);
-        CornerPrediction { corner: Corner { name: "ss_cold".into(), process: "ss".into(), temp: -40.0, res: "wcs".into() }, rs: 3000.0, input_cm: 0.3, codes }
+        CornerPrediction { corner: Corner { name: "ss_cold".into(), process: "ss".into(), temp: -40.0, res: "wcs".into(), cap: "wcs".into() }, rs: 3000.0, input_cm: 0.3, codes }
     }
 
     fn judge_default(p: &CornerPrediction, limits: &Limits) -> Result<(), Error> {
@@ -606,7 +608,7 @@ mod tests {
         let names: Vec<&str> = corners.iter().map(|c| c.name.as_str()).collect();
         assert_eq!(names, ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]);
         assert_eq!(corners[0].res, "typ");
-        assert_eq!(corners[3], Corner { name: "ff_cold".into(), process: "ff".into(), temp: -40.0, res: "wcs".into() });
+        assert_eq!(corners[3], Corner { name: "ff_cold".into(), process: "ff".into(), temp: -40.0, res: "wcs".into(), cap: "bcs".into() });
         assert!(read_corners(Path::new("no/such/limits.toml")).is_err());
     }
 

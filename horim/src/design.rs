@@ -73,6 +73,7 @@ pub struct Sizes {
     pub generator: String,
     pub dac_unit: DacUnitSizes,
     pub cm_adjust: crate::cm_adjust::CmAdjustSizes,
+    pub detect: crate::detect::DetectSizes,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -137,6 +138,7 @@ pub fn read_sizes(path: &Path) -> Result<Sizes, Error> {
     for (name, device) in [("source", &sizes.dac_unit.source), ("switch", &sizes.dac_unit.switch)] {
         check_device(name, device).map_err(|e| Error::from(format!("{}: {}", path.display(), e)))?;
     }
+    sizes.detect.check().map_err(|e| Error::from(format!("{}: {}", path.display(), e)))?;
     Ok(sizes)
 }
 

@@ -6,6 +6,7 @@ pub mod check;
 pub mod cm_adjust;
 pub mod compose;
 pub mod design;
+pub mod detect;
 pub mod layout;
 pub mod netlist;
 pub mod placement;

@@ -5,11 +5,11 @@
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-use horim::{check, cm_adjust, compose, design, netlist, placement, size, spice, sweep, table_check, tile, Error};
+use horim::{check, cm_adjust, compose, design, detect, netlist, placement, size, spice, sweep, table_check, tile, Error};
 
 const USAGE: &str = "usage:
   horim tables [--grid FILE] [--out DIR] [--jobs N]
-  horim size [--design FILE] [--cm-adjust FILE] [--limits FILE] [--tables DIR] [--out DIR]
+  horim size [--design FILE] [--cm-adjust FILE] [--detect FILE] [--limits FILE] [--tables DIR] [--out DIR]
   horim predict [--design FILE] [--sizes JSON] [--limits FILE] [--tables DIR] [--out DIR]
   horim tile [--design FILE] [--sizes JSON] [--unit GDS] [--grid JSON] [--out GDS]
   horim netlist [--design FILE] [--sizes JSON] [--out DIR]
@@ -23,6 +23,7 @@ const USAGE: &str = "usage:
 struct Options {
     design: PathBuf,
     cm_adjust: PathBuf,
+    detect: PathBuf,
     limits: PathBuf,
     sizes: PathBuf,
     tables: PathBuf,
@@ -37,6 +38,7 @@ fn options(args: &[String]) -> Result<Options, Error> {
     let mut options = Options {
         design: PathBuf::from("design/dac.toml"),
         cm_adjust: PathBuf::from("design/cm_adjust.toml"),
+        detect: PathBuf::from("design/detect.toml"),
         limits: PathBuf::from("signoff/cm_control.limits.toml"),
         sizes: PathBuf::from("build/horim/sizes.json"),
         tables: PathBuf::from("build/tables"),
@@ -52,6 +54,7 @@ fn options(args: &[String]) -> Result<Options, Error> {
         match flag.as_str() {
             "--design" => options.design = PathBuf::from(value),
             "--cm-adjust" => options.cm_adjust = PathBuf::from(value),
+            "--detect" => options.detect = PathBuf::from(value),
             "--limits" => options.limits = PathBuf::from(value),
             "--sizes" => options.sizes = PathBuf::from(value),
             "--tables" => options.tables = PathBuf::from(value),
@@ -99,12 +102,23 @@ fn run(args: &[String]) -> Result<String, Error> {
                 cm_adjust::judge(prediction, &stage_targets.limits, targets.unit.out_max).map_err(|e| Error::from(format!("{}\n{}", report, e)))?;
             }
 
+            let detect_targets = detect::read_targets(&options.detect)?;
+            let detect_tables = detect::Tables::load(&options.tables, &corners)?;
+            let sizing = detect::size(&detect_targets, &detect_tables, &corners)?;
+            let detect_report = detect::report(&detect_targets, &sizing);
+            detect::judge(&sizing.summaries(&detect_targets), &detect_targets).map_err(|e| Error::from(format!("{}\n{}", detect_report, e)))?;
+
             let generator = format!("written by `horim size` from {}, {} and {}", options.design.display(), options.cm_adjust.display(), options.tables.display());
-            let sizes = design::Sizes { generator, dac_unit, cm_adjust: stage };
+            let sizes = design::Sizes { generator, dac_unit, cm_adjust: stage, detect: sizing.sizes.clone() };
             let out = options.out.unwrap_or_else(|| PathBuf::from("build/horim"));
             write(&out.join("sizes.json"), &(serde_json::to_string_pretty(&sizes).map_err(|e| Error::from(e.to_string()))? + "\n"))?;
             write(&out.join("size_report.txt"), &format!("{}\n", report))?;
-            Ok(format!("{}\nsize: {}", report, out.join("sizes.json").display()))
+
+            let detect_generator = format!("written by `horim size` from {}, {} and {}", options.detect.display(), options.limits.display(), options.tables.display());
+            write(&out.join("detect_report.txt"), &format!("# detect_report.txt  {}\n\n{}", detect_generator, detect_report))?;
+            write(&out.join("detect_predictions.csv"), &detect::predictions_csv(&detect_targets, &sizing, &detect_generator))?;
+            write(&out.join("detect_bias.sp"), &detect::bias_deck(&sizing.sizes, &detect_generator))?;
+            Ok(format!("{}\n{}\nsize: {} and {}", report, detect::summary_line(&sizing), out.join("sizes.json").display(), out.join("detect_report.txt").display()))
         }
         ["predict", ..] => {
             let options = options(&args[1..])?;
@@ -138,7 +152,13 @@ fn run(args: &[String]) -> Result<String, Error> {
             let out = options.out.unwrap_or_else(|| PathBuf::from("build/netlist"));
             write(&out.join("dac_array.spice"), &netlist::dac_array(&sizes.dac_unit, &placement))?;
             write(&out.join("cm_adjust.spice"), &netlist::cm_adjust(&sizes.cm_adjust, &sizes.dac_unit))?;
-            Ok(format!("netlist: {} and {}", out.join("dac_array.spice").display(), out.join("cm_adjust.spice").display()))
+            write(&out.join("detect.spice"), &detect::netlist(&sizes.detect))?;
+            Ok(format!(
+                "netlist: {}, {} and {}",
+                out.join("dac_array.spice").display(),
+                out.join("cm_adjust.spice").display(),
+                out.join("detect.spice").display()
+            ))
         }
         ["compose", "cm-adjust"] => {
             let options = options(&args[2..])?;

@@ -8,16 +8,21 @@ use crate::placement::Placement;
 
 pub const DAC_PORTS: [&str; 10] = ["VDD", "VSS", "VB", "OUT", "SWN0", "SWN1", "SWN2", "SWN3", "SWN4", "SWN5"];
 
-fn mos(model: &str, name: &str, terminals: [&str; 4], device: &Device) -> String {
-    format!("{} {} {} w={}u l={}u ng={}\n", name, terminals.join(" "), model, device.w, device.l, device.ng)
+/// One MOS instance line; `units` adds m= for a device of several units.
+pub(crate) fn mos(model: &str, name: &str, terminals: [&str; 4], device: &Device, units: Option<u32>) -> String {
+    let line = format!("{} {} {} w={}u l={}u ng={}", name, terminals.join(" "), model, device.w, device.l, device.ng);
+    match units {
+        Some(m) => format!("{} m={}\n", line, m),
+        None => format!("{}\n", line),
+    }
 }
 
 fn pmos(name: &str, drain: &str, gate: &str, source: &str, bulk: &str, device: &Device) -> String {
-    mos("sg13_lv_pmos", name, [drain, gate, source, bulk], device)
+    mos("sg13_lv_pmos", name, [drain, gate, source, bulk], device, None)
 }
 
 fn nmos(name: &str, drain: &str, gate: &str, source: &str, bulk: &str, device: &Device) -> String {
-    mos("sg13_lv_nmos", name, [drain, gate, source, bulk], device)
+    mos("sg13_lv_nmos", name, [drain, gate, source, bulk], device, None)
 }
 
 /// The DAC array schematic. Unit instances are named after their site

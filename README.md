@@ -42,9 +42,10 @@ machine, which runs the kit's KLayout DRC, Magic and netgen LVS, extraction
 and ngspice. Only a last line of SIGNOFF PASS from `signoff run` is signed
 off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The committed schematics netlist/dac_array.spice and netlist/cm_adjust.spice
-are written by `target/release/horim netlist --out netlist` and must equal
-the ones that `make` builds. The tables (about 160 MB) are built on every machine and
+The committed schematics netlist/dac_array.spice, netlist/cm_adjust.spice
+and netlist/detect.spice are written by
+`target/release/horim netlist --out netlist` and must equal the ones that
+`make` builds. The tables (about 160 MB) are built on every machine and
 never committed; doc/tables.rst describes them.
 
 ## Layout
