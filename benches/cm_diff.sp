@@ -52,7 +52,7 @@ option reltol=1e-4
 setplot const
 let keep = vector(4)
 
-tran 5p 50n 0 20p
+tran 10p 50n 0 40p
 let xd = v(xp) - v(xn)
 meas tran xzero find xd at=17.85n
 meas tran xpos  find xd at=33.85n
@@ -69,7 +69,7 @@ let keep[3] = vref * 1e6
 alterparam levelp = 0.85
 alterparam leveln = 0.35
 reset
-tran 5p 18n 0 20p
+tran 10p 18n 0 40p
 let xd = v(xp) - v(xn)
 meas tran xdiff find xd at=17.85n
 meas tran supply avg i(vvdd) from=8.1n to=16.1n

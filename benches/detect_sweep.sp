@@ -67,7 +67,7 @@ while i < 5
     alterparam level = $&lev
     alterparam tshift = $&sh
     reset
-    tran 5p 50n 0 20p
+    tran 10p 50n 0 40p
     let xd = v(xp) - v(xn)
     meas tran xzero find xd at=17.85n
     meas tran xpos  find xd at=33.85n

@@ -5,12 +5,6 @@
 XMB0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=2
 XMBN PB IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=2
 XMBP PB PB VDD VDD sg13_lv_pmos w=2u l=2u ng=1 m=2
-* VB: replica diode and PMOS follower with decoupling
-XMVGU VG PB VDD VDD sg13_lv_pmos w=2u l=2u ng=1 m=2
-XMVG VG VG VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=1
-XMVBU VB PB VDD VDD sg13_lv_pmos w=2u l=2u ng=1 m=2
-XMVBF VSS VG VB VB sg13_lv_pmos w=4u l=0.5u ng=1 m=1
-XCVB VB VSS cap_cmim w=20u l=20u
 * VPRE: flipped follower sink with decoupling
 XMPRU VPR PB VDD VDD sg13_lv_pmos w=2u l=2u ng=1 m=1
 XMPR VPR VPR VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 m=1
@@ -25,6 +19,8 @@ XMIPRDN PRD PRA VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMIPRDP PRD PRA VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1
 XMIPRBN PRB PRD VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMIPRBP PRB PRD VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1
+XMIPRFN PRF PRB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMIPRFP PRF PRB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1
 * clamp drivers, signal sensors (PR or PT)
 XMNSNA CLBS PR VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMNSNB CLBS PT VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
@@ -53,46 +49,46 @@ XMSHNB SH P1D VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMSHPA SHM P1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XMSHPB SH P1D SHM VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 * reference plates
-XMRAN_RP PLRP PRD VRST VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMRAN_RP PLRP PRF VRST VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMRAP_RP PLRP PRB VRST VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1
 XMRBN_RP PLRP PRB VREF VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XMRBP_RP PLRP PRD VREF VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1
-XMRAN_RN PLRN PRD VRST VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMRBP_RP PLRP PRF VREF VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1
+XMRAN_RN PLRN PRF VRST VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMRAP_RN PLRN PRB VRST VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1
 XMRBN_RN PLRN PRB VREF VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XMRBP_RN PLRN PRD VREF VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1
+XMRBP_RN PLRN PRF VREF VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1
 * sensor P
-XCC_P GP INP cap_cmim w=8u l=8u
+XCC_P GP INP cap_cmim w=8.19u l=8.19u
 XMF_P DP GP SP VSS sg13_lv_nmos w=20u l=0.5u ng=10 m=1
 XMD_P DP PRD VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1
 XMPS_P SP PRD VPRE VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XMCN_P GP CLS VB VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XMCP_P GP CLBS VB VDD sg13_lv_pmos w=12u l=0.13u ng=3 m=1
-XMSK_P SP IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=2
+XMCN_P GP CLS VRST VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMCP_P GP CLBS VRST VDD sg13_lv_pmos w=8u l=0.13u ng=2 m=1
+XMSK_P SP IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=4
 * sensor N
-XCC_N GN INN cap_cmim w=8u l=8u
+XCC_N GN INN cap_cmim w=8.19u l=8.19u
 XMF_N DN GN SN VSS sg13_lv_nmos w=20u l=0.5u ng=10 m=1
 XMD_N DN PRD VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1
 XMPS_N SN PRD VPRE VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XMCN_N GN CLS VB VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XMCP_N GN CLBS VB VDD sg13_lv_pmos w=12u l=0.13u ng=3 m=1
-XMSK_N SN IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=2
+XMCN_N GN CLS VRST VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMCP_N GN CLBS VRST VDD sg13_lv_pmos w=8u l=0.13u ng=2 m=1
+XMSK_N SN IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=4
 * sensor RP
-XCC_RP GRP PLRP cap_cmim w=8u l=8u
+XCC_RP GRP PLRP cap_cmim w=8.19u l=8.19u
 XMF_RP DRP GRP SRP VSS sg13_lv_nmos w=20u l=0.5u ng=10 m=1
 XMD_RP DRP PRD VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1
 XMPS_RP SRP PRD VPRE VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XMCN_RP GRP CLR VB VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XMCP_RP GRP CLBR VB VDD sg13_lv_pmos w=12u l=0.13u ng=3 m=1
-XMSK_RP SRP IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=2
+XMCN_RP GRP CLR VRST VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMCP_RP GRP CLBR VRST VDD sg13_lv_pmos w=8u l=0.13u ng=2 m=1
+XMSK_RP SRP IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=4
 * sensor RN
-XCC_RN GRN PLRN cap_cmim w=8u l=8u
+XCC_RN GRN PLRN cap_cmim w=8.19u l=8.19u
 XMF_RN DRN GRN SRN VSS sg13_lv_nmos w=20u l=0.5u ng=10 m=1
 XMD_RN DRN PRD VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1
 XMPS_RN SRN PRD VPRE VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XMCN_RN GRN CLR VB VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XMCP_RN GRN CLBR VB VDD sg13_lv_pmos w=12u l=0.13u ng=3 m=1
-XMSK_RN SRN IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=2
+XMCN_RN GRN CLR VRST VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMCP_RN GRN CLBR VRST VDD sg13_lv_pmos w=8u l=0.13u ng=2 m=1
+XMSK_RN SRN IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=4
 * flying capacitors, crossed so that each X node sees one top and one bottom plate
 XCF1 A1 B1 cap_cmim w=6u l=6u
 XCF2 B2 A2 cap_cmim w=6u l=6u

@@ -141,16 +141,6 @@ pub struct LoadTargets {
 
 #[derive(Clone, Debug, Deserialize, Serialize, PartialEq)]
 #[serde(deny_unknown_fields)]
-pub struct VbTargets {
-    pub replica: Device,
-    pub follower: Device,
-    pub replica_m: u32,
-    pub follower_m: u32,
-    pub cap: Cap,
-}
-
-#[derive(Clone, Debug, Deserialize, Serialize, PartialEq)]
-#[serde(deny_unknown_fields)]
 pub struct VpreTargets {
     pub diode: Device,
     pub follower: Device,
@@ -192,7 +182,6 @@ pub struct Limits {
     pub vref_current_max_ua: f64,
     pub sensors_max_ua: f64,
     pub clamps_max_ua: f64,
-    pub vb_max_ua: f64,
     pub fingers_max: u32,
 }
 
@@ -208,7 +197,6 @@ pub struct Targets {
     pub plates: PlateTargets,
     pub sampler: SamplerTargets,
     pub loads: LoadTargets,
-    pub vb: VbTargets,
     pub vpre: VpreTargets,
     pub gates: Gates,
     pub timing: TimingTargets,
@@ -260,8 +248,6 @@ impl Targets {
             ("sampler.switch_r_max_ohm", s.switch_r_max_ohm),
             ("loads.c_out_par_ff", self.loads.c_out_par_ff),
             ("loads.c_drain_ff", self.loads.c_drain_ff),
-            ("vb.cap.w", self.vb.cap.w),
-            ("vb.cap.l", self.vb.cap.l),
             ("vpre.cap.w", self.vpre.cap.w),
             ("vpre.cap.l", self.vpre.cap.l),
             ("timing.f_reset_mhz", t.f_reset_mhz),
@@ -273,7 +259,6 @@ impl Targets {
             ("limits.vref_current_max_ua", self.limits.vref_current_max_ua),
             ("limits.sensors_max_ua", self.limits.sensors_max_ua),
             ("limits.clamps_max_ua", self.limits.clamps_max_ua),
-            ("limits.vb_max_ua", self.limits.vb_max_ua),
         ];
         let factors: Vec<(String, f64)> = self.coupling.factors.iter().map(|(k, v)| (format!("coupling.factors.{}", k), *v)).collect();
         positive.extend(factors.iter().map(|(k, v)| (k.as_str(), *v)));
@@ -288,8 +273,6 @@ impl Targets {
             ("bias.pb_diode_m", self.bias.pb_diode_m),
             ("plates.pmos_per_nmos", self.plates.pmos_per_nmos),
             ("sampler.tg_pmos_per_nmos", s.tg_pmos_per_nmos),
-            ("vb.replica_m", self.vb.replica_m),
-            ("vb.follower_m", self.vb.follower_m),
             ("vpre.diode_m", self.vpre.diode_m),
             ("vpre.follower_m", self.vpre.follower_m),
             ("limits.fingers_max", self.limits.fingers_max),
@@ -321,8 +304,6 @@ impl Targets {
             ("bias.unit", &self.bias.unit),
             ("bias.pb_unit", &self.bias.pb_unit),
             ("clamp.nmos", &self.clamp.nmos),
-            ("vb.replica", &self.vb.replica),
-            ("vb.follower", &self.vb.follower),
             ("vpre.diode", &self.vpre.diode),
             ("vpre.follower", &self.vpre.follower),
             ("vpre.sink", &self.vpre.sink),
@@ -416,7 +397,6 @@ pub struct DetectSizes {
     pub vcma: f64,
     pub c_in_ff: f64,
     pub bias: BiasTargets,
-    pub vb: VbTargets,
     pub vpre: VpreTargets,
     pub gates: Gates,
     pub sensor: SensorSizes,
@@ -430,8 +410,6 @@ pub struct Currents {
     pub ibias: f64,
     pub sink: f64,
     pub pb: f64,
-    pub vg: f64,
-    pub vb: f64,
     pub vpr: f64,
     pub pa: f64,
 }
@@ -446,8 +424,6 @@ impl DetectSizes {
             ibias,
             sink: ibias * b.sink_m as f64 / b.diode_m as f64,
             pb,
-            vg: branch(self.vb.replica_m),
-            vb: branch(self.vb.follower_m),
             vpr: branch(self.vpre.diode_m),
             pa: branch(self.vpre.follower_m),
         }
@@ -457,8 +433,6 @@ impl DetectSizes {
         let mut list: Vec<(String, &Device)> = vec![
             ("bias unit".into(), &self.bias.unit),
             ("PB unit".into(), &self.bias.pb_unit),
-            ("XMVG".into(), &self.vb.replica),
-            ("XMVBF".into(), &self.vb.follower),
             ("XMPR".into(), &self.vpre.diode),
             ("XMPA".into(), &self.vpre.follower),
             ("XMPB".into(), &self.vpre.sink),
@@ -521,7 +495,6 @@ pub fn assemble(targets: &Targets, chosen: &Chosen) -> DetectSizes {
         vcma: t.timing.vcma,
         c_in_ff: sampler.c_in_ea_ff,
         bias: t.bias.clone(),
-        vb: t.vb.clone(),
         vpre: t.vpre.clone(),
         gates: t.gates.clone(),
         sensor: SensorSizes {
@@ -684,8 +657,7 @@ pub struct LevelState {
 
 #[derive(Clone, Debug)]
 pub struct Levels {
-    pub vg: f64,
-    pub vb: f64,
+    pub vrst: f64,
     pub vpr: f64,
     pub pa: f64,
     pub vpre: f64,
@@ -699,20 +671,6 @@ pub struct Levels {
     pub kb: f64,
     pub drain_ohm: f64,
     pub states: Vec<LevelState>,
-}
-
-/// VG of the replica diode and VB one VSG of XMVBF above it. XMVBF has its
-/// source and well on VB and its drain on VSS, so VSD = VB and VSB = 0.
-fn vb_level(tables: &Tables, sizes: &DetectSizes, corner: &Corner) -> Result<(f64, f64), Error> {
-    let c = sizes.currents();
-    let replica = tables.device(NMOS, corner, &sizes.vb.replica, 1)?;
-    let follower = tables.device(PMOS, corner, &sizes.vb.follower, 1)?;
-    let vg = replica.diode(c.vg)?;
-    let mut vb = 0.5 * VDD;
-    for _ in 0..30 {
-        vb = vg + follower.vgs_for(c.vb, vb.clamp(follower.vds_min(), VDD), 0.0)?;
-    }
-    Ok((vg, vb))
 }
 
 /// VPR of the diode XMPR and VPRE one VGS of XMPA below it, with XMPA's
@@ -734,37 +692,36 @@ fn vpre_level(tables: &Tables, sizes: &DetectSizes, corner: &Corner, load: f64) 
 
 /// The clamp devices' cgg while off (gate at its off rail), seen from the
 /// follower gate; the tables' cgg at VGS = 0 stands for it.
-fn clamp_off_cgg(tables: &Tables, sizes: &DetectSizes, corner: &Corner, vb: f64) -> Result<f64, Error> {
-    let n = tables.device(NMOS, corner, &sizes.sensor.clamp_n, 1)?.off_cgg(vb)?;
-    let p = tables.device(PMOS, corner, &sizes.sensor.clamp_p, 1)?.off_cgg(VDD - vb)?;
+fn clamp_off_cgg(tables: &Tables, sizes: &DetectSizes, corner: &Corner, vrst: f64) -> Result<f64, Error> {
+    let n = tables.device(NMOS, corner, &sizes.sensor.clamp_n, 1)?.off_cgg(vrst)?;
+    let p = tables.device(PMOS, corner, &sizes.sensor.clamp_p, 1)?.off_cgg(VDD - vrst)?;
     Ok(n + p)
 }
 
 /// The follower's cgg at the start of the hold window, when the gate is
-/// released at VB, the output sits at VPRE and the drain switch has just
+/// released at VRST, the output sits at VPRE and the drain switch has just
 /// closed. The input step and most of the output rise happen near this
 /// point, so the capacitive divider is taken there.
-fn hold_cgg(tables: &Tables, sizes: &DetectSizes, corner: &Corner, vb: f64, vpre: f64) -> Result<f64, Error> {
+fn hold_cgg(tables: &Tables, sizes: &DetectSizes, corner: &Corner, vrst: f64, vpre: f64) -> Result<f64, Error> {
     let follower = tables.device(NMOS, corner, &sizes.sensor.follower, 1)?;
-    Ok(follower.at(vb - vpre, VDD - vpre, vpre)?.cgg)
+    Ok(follower.at(vrst - vpre, VDD - vpre, vpre)?.cgg)
 }
 
-/// Solves Vg = VB - kc (VRST - Vin) + kb (Vout - VPRE) and
+/// Solves Vg = VRST - kc (VRST - Vin) + kb (Vout - VPRE) and
 /// Vout = Vg - VGS(I_sink, VDS = VDD - Vout, VSB = Vout).
 #[allow(clippy::too_many_arguments)]
-fn level_state(targets: &Targets, tables: &Tables, sizes: &DetectSizes, corner: &Corner, vin: f64, vb: f64, vpre: f64, kc: f64, kb: f64, drain_ohm: f64) -> Result<LevelState, Error> {
+fn level_state(tables: &Tables, sizes: &DetectSizes, corner: &Corner, vin: f64, vrst: f64, vpre: f64, kc: f64, kb: f64, drain_ohm: f64) -> Result<LevelState, Error> {
     let c = sizes.currents();
     let context = |e: Error| Error::from(format!("detect at {}, {} V input: {}", corner.name, vin, e));
     let follower = tables.device(NMOS, corner, &sizes.sensor.follower, 1)?;
     let vds_min = follower.vds_min();
     let high = VDD - vds_min;
-    let vrst = targets.timing.vrst;
 
-    let gate = |v: f64| vb - kc * (vrst - vin) + kb * (v - vpre);
+    let gate = |v: f64| vrst - kc * (vrst - vin) + kb * (v - vpre);
     let vout = falling_root(|v| Ok(gate(v) - follower.vgs_for(c.sink, VDD - v, v)? - v), 0.0, high).map_err(context)?.ok_or_else(|| {
         Error::from(format!(
-            "detect at {}: follower XMF_* finds no output between 0 and {:.2} V at {} V input (VB {:.3} V, kc {:.3}, kb {:.3})",
-            corner.name, high, vin, vb, kc, kb
+            "detect at {}: follower XMF_* finds no output between 0 and {:.2} V at {} V input (VRST {:.3} V, kc {:.3}, kb {:.3})",
+            corner.name, high, vin, vrst, kc, kb
         ))
     })?;
     let vgs = follower.vgs_for(c.sink, VDD - vout, vout).map_err(context)?;
@@ -789,16 +746,16 @@ fn level_state(targets: &Targets, tables: &Tables, sizes: &DetectSizes, corner: 
     })
 }
 
-/// VB, VPRE and the follower at every input of `inputs`. VPRE depends on
-/// the charge the outputs dump into it, so it is solved three times.
+/// VPRE and the follower at every input of `inputs`. VPRE depends on the
+/// charge the outputs dump into it, so it is solved three times.
 fn corner_levels(targets: &Targets, tables: &Tables, sizes: &DetectSizes, corner: &Corner, inputs: &[f64]) -> Result<Levels, Error> {
     let c = sizes.currents();
     let nominal_index = inputs.iter().position(|v| (v - targets.timing.nominal).abs() < 1e-9).ok_or("the nominal input is not among the inputs")?;
-    let (vg, vb) = vb_level(tables, sizes, corner)?;
+    let vrst = targets.timing.vrst;
     let cc = targets.coupling.capacitance(&sizes.sensor.coupling, corner)?;
     let cf = targets.coupling.capacitance(&sizes.sampler.flying, corner)?;
     let c_out = cf + 1e-15 * targets.loads.c_out_par_ff;
-    let cclamp = clamp_off_cgg(tables, sizes, corner, vb)?;
+    let cclamp = clamp_off_cgg(tables, sizes, corner, vrst)?;
     let drain_ohm = 1.0 / tables.device(PMOS, corner, &sizes.sensor.drain_switch, 1)?.conductance(VDD)?;
     let f_reset = 1e6 * targets.timing.f_reset_mhz;
 
@@ -806,15 +763,15 @@ fn corner_levels(targets: &Targets, tables: &Tables, sizes: &DetectSizes, corner
     let mut levels = None;
     for _ in 0..3 {
         let (vpr, pa, vpre) = vpre_level(tables, sizes, corner, load)?;
-        let cgg = hold_cgg(tables, sizes, corner, vb, vpre)?;
+        let cgg = hold_cgg(tables, sizes, corner, vrst, vpre)?;
         let ctot = cgg + cclamp;
         let (kc, kb) = (cc / (cc + ctot), CGS_SHARE * cgg / (cc + ctot));
-        let states = inputs.iter().map(|&vin| level_state(targets, tables, sizes, corner, vin, vb, vpre, kc, kb, drain_ohm)).collect::<Result<Vec<_>, _>>()?;
+        let states = inputs.iter().map(|&vin| level_state(tables, sizes, corner, vin, vrst, vpre, kc, kb, drain_ohm)).collect::<Result<Vec<_>, _>>()?;
         let recharge = SENSORS * c_out * (states[nominal_index].vout - vpre) * f_reset;
         if !(recharge > 0.0) {
             return Err(format!("detect at {}: the output at {} V input lies below VPRE ({:.3} V)", corner.name, targets.timing.nominal, vpre).into());
         }
-        levels = Some(Levels { vg, vb, vpr, pa, vpre, preset_load: load, cc, cf, cgg, cclamp, ctot, kc, kb, drain_ohm, states });
+        levels = Some(Levels { vrst, vpr, pa, vpre, preset_load: load, cc, cf, cgg, cclamp, ctot, kc, kb, drain_ohm, states });
         load = recharge;
     }
     Ok(levels.unwrap())
@@ -921,9 +878,9 @@ pub struct ClampSettling {
     pub tau: f64,
 }
 
-/// The clamp TG at VB against Cc + Ctot.
+/// The clamp TG at VRST against Cc + Ctot.
 fn clamp_settling(tables: &Tables, sizes: &DetectSizes, corner: &Corner, levels: &Levels) -> Result<ClampSettling, Error> {
-    let g = tables.device(NMOS, corner, &sizes.sensor.clamp_n, 1)?.conductance(levels.vb)? + tables.device(PMOS, corner, &sizes.sensor.clamp_p, 1)?.conductance(levels.vb)?;
+    let g = tables.device(NMOS, corner, &sizes.sensor.clamp_n, 1)?.conductance(levels.vrst)? + tables.device(PMOS, corner, &sizes.sensor.clamp_p, 1)?.conductance(levels.vrst)?;
     let load = levels.cc + levels.ctot;
     Ok(ClampSettling { ohm: 1.0 / g, load, tau: load / g })
 }
@@ -933,7 +890,6 @@ fn clamp_settling(tables: &Tables, sizes: &DetectSizes, corner: &Corner, levels:
 pub struct Budget {
     pub sinks: f64,
     pub bias: f64,
-    pub vb: f64,
     pub output: f64,
     pub drain: f64,
     pub clamps: f64,
@@ -947,14 +903,13 @@ impl Budget {
     }
 
     pub fn total(&self) -> f64 {
-        self.sinks + self.bias + self.vb + self.output + self.drain + self.clamps + self.pr + self.p1
+        self.sinks + self.bias + self.output + self.drain + self.clamps + self.pr + self.p1
     }
 
-    pub fn lines(&self) -> [(&'static str, f64); 8] {
+    pub fn lines(&self) -> [(&'static str, f64); 7] {
         [
             ("sinks (static)", self.sinks),
             ("IBIAS, PB and VPRE branches (static)", self.bias),
-            ("VB branches (static)", self.vb),
             ("output recharge", self.output),
             ("drain recharge", self.drain),
             ("clamps and their drivers", self.clamps),
@@ -965,11 +920,10 @@ impl Budget {
 }
 
 /// The budget lines that carry a limit: name, limit and the value of a budget.
-fn budget_groups(limits: &Limits) -> [(&'static str, f64, fn(&Budget) -> f64); 4] {
+fn budget_groups(limits: &Limits) -> [(&'static str, f64, fn(&Budget) -> f64); 3] {
     [
         ("sensors (sinks, output and drain recharge)", limits.sensors_max_ua, Budget::sensors),
         ("clamps and their drivers", limits.clamps_max_ua, |b| b.clamps),
-        ("VB branches", limits.vb_max_ua, |b| b.vb),
         ("total", limits.supply_max_ua, Budget::total),
     ]
 }
@@ -989,14 +943,14 @@ fn budget(targets: &Targets, tables: &Tables, sizes: &DetectSizes, corner: &Corn
     // PR into both NORs, PT into the signal NOR alone (the reference NOR has
     // that input on VSS), CLBS and CLBR into the inverters
     let clamps = SENSORS * (on(NMOS, &s.clamp_n)? + on(PMOS, &s.clamp_p)?) + 3.0 * pair(&g.clamp_nor)? + 2.0 * pair(&g.clamp_inverter)?;
-    let pr = pair(&g.pr_input)? + pair(&g.pr_driver)? + pair(&g.pr_inverse)? + SENSORS * (on(PMOS, &s.drain_switch)? + on(NMOS, &s.preset)?) + 4.0 * pair(&sizes.plates)?;
+    // XMIPRB and XMIPRF are the same inverter
+    let pr = pair(&g.pr_input)? + pair(&g.pr_driver)? + 2.0 * pair(&g.pr_inverse)? + SENSORS * (on(PMOS, &s.drain_switch)? + on(NMOS, &s.preset)?) + 4.0 * pair(&sizes.plates)?;
     let p1 = pair(&g.p1_inverter)? + 3.0 * pair(&g.delay)? + 2.0 * pair(&g.share_nor)? + 4.0 * pair(&sizes.sampler.tg)? + 6.0 * on(NMOS, &sizes.sampler.switch)?;
 
     let c_out = levels.cf + 1e-15 * targets.loads.c_out_par_ff;
     Ok(Budget {
         sinks: 1e6 * SENSORS * c.sink,
         bias: 1e6 * (c.ibias + c.pb + c.vpr + c.pa),
-        vb: 1e6 * (c.vg + c.vb),
         output: 1e6 * SENSORS * c_out * (vout - levels.vpre) * f_reset,
         drain: 1e6 * SENSORS * 1e-15 * targets.loads.c_drain_ff * (VDD - levels.vpre) * f_reset,
         clamps: 1e6 * clamps * VDD * f_reset,
@@ -1017,8 +971,17 @@ pub struct Prediction {
     pub vref_low: f64,
 }
 
-/// Path gain G = kc_eff A_S kf at the nominal input, and the average VREF
-/// current 2 Cc,eff (VRST - VREF) f_reset.
+/// Average current into VREF of both reference sensors in A, with Vout the
+/// output at an input equal to VREF. The kb term is the charge that Cgs puts
+/// on the floating gate while the follower rises, which the clamp takes back
+/// through Cc from the plate at reset.
+#[allow(clippy::too_many_arguments)]
+pub fn vref_current(f_reset: f64, cc: f64, kc: f64, kb: f64, vrst: f64, vref: f64, vout: f64, vpre: f64) -> f64 {
+    2.0 * f_reset * cc * ((1.0 - kc) * (vrst - vref) + kb * (vout - vpre))
+}
+
+/// Path gain G = kc_eff A_S kf at the nominal input, and the VREF current
+/// at the nominal and the lowest input.
 fn predict(targets: &Targets, levels: &Levels) -> Prediction {
     let s = &levels.states[targets.nominal_index()];
     let f = &s.follower;
@@ -1029,8 +992,8 @@ fn predict(targets: &Targets, levels: &Levels) -> Prediction {
     let kf = 2.0 * levels.cf / (2.0 * levels.cf + 1e-15 * (sampler.c_in_ea_ff + sampler.c_par_ff));
     let cc_eff = levels.cc * levels.ctot / (levels.cc + levels.ctot);
     let timing = &targets.timing;
-    let vref = |v: f64| 2.0 * cc_eff * (timing.vrst - v) * 1e6 * timing.f_reset_mhz;
-    Prediction { a_s, kc: levels.kc, kc_eff, kf, gain: kc_eff * a_s * kf, cc_eff, vref_nominal: vref(timing.nominal), vref_low: vref(timing.inputs[0]) }
+    let vref = |state: &LevelState| vref_current(1e6 * timing.f_reset_mhz, levels.cc, levels.kc, levels.kb, levels.vrst, state.vin, state.vout, levels.vpre);
+    Prediction { a_s, kc: levels.kc, kc_eff, kf, gain: kc_eff * a_s * kf, cc_eff, vref_nominal: vref(s), vref_low: vref(&levels.states[0]) }
 }
 
 #[derive(Clone, Debug)]
@@ -1059,8 +1022,8 @@ fn coupling_side(targets: &Targets, tables: &Tables, sizes: &DetectSizes) -> Res
     let corner = nominal();
     let kc = targets.coupling.kc;
     let mut sizes = sizes.clone();
-    let (_, vb) = vb_level(tables, &sizes, &corner)?;
-    let start = hold_cgg(tables, &sizes, &corner, vb, 0.0)? + clamp_off_cgg(tables, &sizes, &corner, vb)?;
+    let vrst = targets.timing.vrst;
+    let start = hold_cgg(tables, &sizes, &corner, vrst, 0.0)? + clamp_off_cgg(tables, &sizes, &corner, vrst)?;
     let mut cc = kc / (1.0 - kc) * start;
     for _ in 0..10 {
         let side = targets.coupling.square(cc, &corner)?;
@@ -1147,7 +1110,7 @@ pub fn size(targets: &Targets, tables: &Tables, corners: &[Corner]) -> Result<Si
 
     // on-resistance of every kind with its final devices
     let s = &sizes.sensor;
-    let clamp_signals = |k: usize| vec![("VB".to_string(), results[k].levels.vb)];
+    let clamp_signals = |k: usize| vec![(format!("VRST {}", results[k].levels.vrst), results[k].levels.vrst)];
     let switches = vec![
         SwitchTable {
             name: "drain switch XMD_*".into(),
@@ -1302,7 +1265,7 @@ pub fn report(targets: &Targets, sizing: &Sizing) -> String {
         ("sample TGs XMT*", format!("n {}, p {}", describe(&sizes.sampler.tg.n), describe(&sizes.sampler.tg.p))),
         ("XMXP, XMXN, XMS*", format!("sg13_lv_nmos {}", describe(&sizes.sampler.switch))),
         ("flying XCF1, XCF2", format!("cap_cmim {}u x {}u, {:.1} fF at typ (kf target {})", sizes.sampler.flying.w, sizes.sampler.flying.l, cap_typ(&sizes.sampler.flying), targets.sampler.kf)),
-        ("bias", format!("IBIAS {} uA, PB {:.2} uA, VG {:.2} uA, VB {:.2} uA, VPR {:.2} uA, PA {:.2} uA", sizes.bias.ibias_ua, 1e6 * c.pb, 1e6 * c.vg, 1e6 * c.vb, 1e6 * c.vpr, 1e6 * c.pa)),
+        ("bias", format!("IBIAS {} uA, PB {:.2} uA, VPR {:.2} uA, PA {:.2} uA", sizes.bias.ibias_ua, 1e6 * c.pb, 1e6 * c.vpr, 1e6 * c.pa)),
     ];
     for (name, value) in rows {
         text.push_str(&format!("  {:<20} {}\n", name, value));
@@ -1310,7 +1273,7 @@ pub fn report(targets: &Targets, sizing: &Sizing) -> String {
 
     text.push_str("\nApproximations\n");
     text.push_str("  kc = Cc / (Cc + Ctot) and kb = Cgs / (Cc + Ctot), with Cgs = 0.8 cgg, Cgd = 0.2 cgg, cgg of the follower at the start\n");
-    text.push_str("  of the hold window (gate at VB, output at VPRE, drain at VDD) and Ctot = cgg plus the clamp devices' cgg when off\n");
+    text.push_str("  of the hold window (gate at VRST, output at VPRE, drain at VDD) and Ctot = cgg plus the clamp devices' cgg when off\n");
     text.push_str("  (VGS = 0, VDS = 0.05 V). kc_eff uses the same cgg; A_S uses the follower at the end of P1.\n");
     text.push_str("  VDsat is the tables' vdss. Switches are on-resistances at VDS = 0.05 V; gate loads are cgg at VGS = VDD, VDS = 0.05 V, VSB = 0.\n");
     text.push_str("  Mirrored currents are ideal ratios of IBIAS. XMPB carries XMPA's current plus the charge the outputs dump into VPRE\n");
@@ -1318,27 +1281,27 @@ pub fn report(targets: &Targets, sizing: &Sizing) -> String {
     text.push_str("  Clock lines count every toggling gate once a period from VDD, also the gates driven by PR, PT and P1;\n");
     text.push_str("  drain and wiring capacitance of the clock nodes is left out. cap_cmim is area and sidewall, no temperature term.\n");
 
-    text.push_str("\nLevels and capacitances per corner\n  corner   VG V    VB V    VPR V   PA V    VPRE V  XMPA VDS mV  XMPB uA  Cc fF   CF fF   cgg fF  Cclamp fF  kc     kb\n");
+    text.push_str("\nLevels and capacitances per corner\n  corner   VPR V   PA V    VPRE V  XMPA VDS mV  XMPB uA  Cc fF   CF fF   cgg fF  Cclamp fF  kc     kb\n");
     for r in results {
         let l = &r.levels;
         text.push_str(&format!(
-            "  {:<8} {:<7.3} {:<7.3} {:<7.3} {:<7.3} {:<7.3} {:<12.0} {:<8.1} {:<7.1} {:<7.1} {:<7.1} {:<10.2} {:<6.3} {:.3}\n",
-            r.corner.name, l.vg, l.vb, l.vpr, l.pa, l.vpre, 1e3 * (l.pa - l.vpre), 1e6 * (l.preset_load + c.pa), 1e15 * l.cc, 1e15 * l.cf, 1e15 * l.cgg, 1e15 * l.cclamp, l.kc, l.kb
+            "  {:<8} {:<7.3} {:<7.3} {:<7.3} {:<12.0} {:<8.1} {:<7.1} {:<7.1} {:<7.1} {:<10.2} {:<6.3} {:.3}\n",
+            r.corner.name, l.vpr, l.pa, l.vpre, 1e3 * (l.pa - l.vpre), 1e6 * (l.preset_load + c.pa), 1e15 * l.cc, 1e15 * l.cf, 1e15 * l.cgg, 1e15 * l.cclamp, l.kc, l.kb
         ));
     }
     text.push_str(&format!("  VPRE target {} V +/- {} V at tt 27 C\n", targets.preset.level, targets.preset.level_tolerance));
 
     let (low, high) = (targets.timing.inputs[0], targets.timing.inputs[targets.timing.inputs.len() - 1]);
     text.push_str(&format!(
-        "\nGate and output windows at the end of P1 (V)\n  corner   VB at release  Vg({})  Vg({})  Vout({})  Vout({})  limit\n",
+        "\nGate and output windows at the end of P1 (V)\n  corner   VRST at release  Vg({})  Vg({})  Vout({})  Vout({})  limit\n",
         low, high, low, high
     ));
     for r in results {
         let states = &r.levels.states;
         let (first, last) = (&states[0], &states[states.len() - 1]);
         text.push_str(&format!(
-            "  {:<8} {:<14.3} {:<9.3} {:<9.3} {:<10.3} {:<10.3} {}\n",
-            r.corner.name, r.levels.vb, first.vg, last.vg, first.vout, last.vout, targets.limits.out_min_above_vss
+            "  {:<8} {:<16.3} {:<9.3} {:<9.3} {:<10.3} {:<10.3} {}\n",
+            r.corner.name, r.levels.vrst, first.vg, last.vg, first.vout, last.vout, targets.limits.out_min_above_vss
         ));
     }
 
@@ -1353,13 +1316,13 @@ pub fn report(targets: &Targets, sizing: &Sizing) -> String {
     }
 
     text.push_str(&format!(
-        "\nDrain switch and clamp\n  corner   R drain Ohm  drop at {} uA mV  R clamp(VB) Ohm  Cc+Ctot fF  tau ns  {} tau ns  PT ns\n",
+        "\nDrain switch and clamp\n  corner   R drain Ohm  drop at {} uA mV  R clamp(VRST) Ohm  Cc+Ctot fF  tau ns  {} tau ns  PT ns\n",
         targets.drain_switch.peak_sinks * 1e6 * c.sink,
         targets.clamp.n_tau
     ));
     for r in results {
         text.push_str(&format!(
-            "  {:<8} {:<12.0} {:<17.2} {:<16.0} {:<11.1} {:<7.4} {:<10.4} {}\n",
+            "  {:<8} {:<12.0} {:<17.2} {:<18.0} {:<11.1} {:<7.4} {:<10.4} {}\n",
             r.corner.name,
             r.levels.drain_ohm,
             1e3 * r.drain_drop,
@@ -1428,6 +1391,10 @@ pub fn report(targets: &Targets, sizing: &Sizing) -> String {
         "  G = kc_eff A_S kf from the inputs to X+ - X-, A_S = gm / (gm + gmb + gds + gds of the sink); C_in,EA {} fF, C_par {} fF per side\n",
         targets.sampler.c_in_ea_ff, targets.sampler.c_par_ff
     ));
+    text.push_str(&format!(
+        "  I_VREF = 2 f Cc [(1 - kc) (VRST - VREF) + kb (Vout(VREF) - VPRE)] with f = {} MHz and Vout(VREF) the output at an input equal to VREF\n",
+        targets.timing.f_reset_mhz
+    ));
     text
 }
 
@@ -1455,7 +1422,7 @@ pub fn predictions_csv(targets: &Targets, sizing: &Sizing, generator: &str) -> S
     let mut text = format!("# detect_predictions.csv  {}\ncorner,quantity,level,value\n", generator);
     for r in &sizing.results {
         let (name, l, p) = (&r.corner.name, &r.levels, &r.prediction);
-        for (quantity, value) in [("vb", l.vb), ("vpre", l.vpre), ("cc", l.cc), ("cf", l.cf)] {
+        for (quantity, value) in [("vpre", l.vpre), ("cc", l.cc), ("cf", l.cf)] {
             text.push_str(&format!("{},{},,{:.6e}\n", name, quantity, value));
         }
         for st in &l.states {
@@ -1480,8 +1447,8 @@ pub fn bias_deck(sizes: &DetectSizes, generator: &str) -> String {
 // Netlist
 // ---------------------------------------------------------------------------
 
-/// The detect schematic: bias, VB and VPRE, clock gates, four sensors and
-/// the flying-capacitor sampler.
+/// The detect schematic: bias and VPRE, clock gates, four sensors and the
+/// flying-capacitor sampler.
 pub fn netlist(sizes: &DetectSizes) -> String {
     let n = |name: &str, d: &str, g: &str, s: &str, b: &str, device: &Device, m: u32| mos(NMOS, name, [d, g, s, b], device, Some(m));
     let p = |name: &str, d: &str, g: &str, s: &str, b: &str, device: &Device, m: u32| mos(PMOS, name, [d, g, s, b], device, Some(m));
@@ -1496,13 +1463,6 @@ pub fn netlist(sizes: &DetectSizes) -> String {
     text += &n("XMBN", "PB", "IBIAS", "VSS", "VSS", &b.unit, b.mirror_m);
     text += &p("XMBP", "PB", "PB", "VDD", "VDD", &b.pb_unit, b.pb_diode_m);
 
-    text.push_str("* VB: replica diode and PMOS follower with decoupling\n");
-    text += &p("XMVGU", "VG", "PB", "VDD", "VDD", &b.pb_unit, sizes.vb.replica_m);
-    text += &n("XMVG", "VG", "VG", "VSS", "VSS", &sizes.vb.replica, 1);
-    text += &p("XMVBU", "VB", "PB", "VDD", "VDD", &b.pb_unit, sizes.vb.follower_m);
-    text += &p("XMVBF", "VSS", "VG", "VB", "VB", &sizes.vb.follower, 1);
-    text += &cap("XCVB", "VB", "VSS", &sizes.vb.cap);
-
     text.push_str("* VPRE: flipped follower sink with decoupling\n");
     text += &p("XMPRU", "VPR", "PB", "VDD", "VDD", &b.pb_unit, sizes.vpre.diode_m);
     text += &n("XMPR", "VPR", "VPR", "VSS", "VSS", &sizes.vpre.diode, 1);
@@ -1512,7 +1472,7 @@ pub fn netlist(sizes: &DetectSizes) -> String {
     text += &cap("XCPRE", "VPRE", "VSS", &sizes.vpre.cap);
 
     text.push_str("* PR drivers\n");
-    for (name, input, output, gate) in [("XMIPRA", "PR", "PRA", &g.pr_input), ("XMIPRD", "PRA", "PRD", &g.pr_driver), ("XMIPRB", "PRD", "PRB", &g.pr_inverse)] {
+    for (name, input, output, gate) in [("XMIPRA", "PR", "PRA", &g.pr_input), ("XMIPRD", "PRA", "PRD", &g.pr_driver), ("XMIPRB", "PRD", "PRB", &g.pr_inverse), ("XMIPRF", "PRB", "PRF", &g.pr_inverse)] {
         text += &n(&format!("{}N", name), output, input, "VSS", "VSS", &gate.n, 1);
         text += &p(&format!("{}P", name), output, input, "VDD", "VDD", &gate.p, 1);
     }
@@ -1541,14 +1501,17 @@ pub fn netlist(sizes: &DetectSizes) -> String {
     text += &p("XMSHPA", "SHM", "P1", "VDD", "VDD", &g.share_nor.p, 1);
     text += &p("XMSHPB", "SH", "P1D", "SHM", "VDD", &g.share_nor.p, 1);
 
+    // The plates take PRF, one gate after PRB, so that they move only after
+    // the clamps have released the gates. With PRD they moved while the clamp
+    // was opening, which gave 2.4 mV of offset at tt in a probe (0.0 mV with PRF).
     text.push_str("* reference plates\n");
     let plates = &sizes.plates;
     for side in ["RP", "RN"] {
         let plate = format!("PL{}", side);
-        text += &n(&format!("XMRAN_{}", side), &plate, "PRD", "VRST", "VSS", &plates.n, 1);
+        text += &n(&format!("XMRAN_{}", side), &plate, "PRF", "VRST", "VSS", &plates.n, 1);
         text += &p(&format!("XMRAP_{}", side), &plate, "PRB", "VRST", "VDD", &plates.p, 1);
         text += &n(&format!("XMRBN_{}", side), &plate, "PRB", "VREF", "VSS", &plates.n, 1);
-        text += &p(&format!("XMRBP_{}", side), &plate, "PRD", "VREF", "VDD", &plates.p, 1);
+        text += &p(&format!("XMRBP_{}", side), &plate, "PRF", "VREF", "VDD", &plates.p, 1);
     }
 
     for (side, input, clamp, bar) in [("P", "INP", "CLS", "CLBS"), ("N", "INN", "CLS", "CLBS"), ("RP", "PLRP", "CLR", "CLBR"), ("RN", "PLRN", "CLR", "CLBR")] {
@@ -1558,8 +1521,8 @@ pub fn netlist(sizes: &DetectSizes) -> String {
         text += &n(&format!("XMF_{}", side), &drain, &gate, &source, "VSS", &s.follower, 1);
         text += &p(&format!("XMD_{}", side), &drain, "PRD", "VDD", "VDD", &s.drain_switch, 1);
         text += &n(&format!("XMPS_{}", side), &source, "PRD", "VPRE", "VSS", &s.preset, 1);
-        text += &n(&format!("XMCN_{}", side), &gate, clamp, "VB", "VSS", &s.clamp_n, 1);
-        text += &p(&format!("XMCP_{}", side), &gate, bar, "VB", "VDD", &s.clamp_p, 1);
+        text += &n(&format!("XMCN_{}", side), &gate, clamp, "VRST", "VSS", &s.clamp_n, 1);
+        text += &p(&format!("XMCP_{}", side), &gate, bar, "VRST", "VDD", &s.clamp_p, 1);
         text += &n(&format!("XMSK_{}", side), &source, "IBIAS", "VSS", "VSS", &b.unit, b.sink_m);
     }
 
@@ -1605,14 +1568,14 @@ mod tests {
         Corner { name: name.into(), process: process.into(), temp, res: "typ".into(), cap: "typ".into() }
     }
 
-    // 92 uA in all: sensors 43, clamps 16, VB 4
+    // 88 uA in all: sensors 43, clamps 16
     fn summary(name: &str, process: &str, temp: f64) -> Summary {
         Summary {
             corner: corner(name, process, temp),
             vin_low: 0.35,
             vout_low: 0.25,
             settle_ns: 0.4,
-            budget: Budget { sinks: 8.0, bias: 6.0, vb: 4.0, output: 15.0, drain: 20.0, clamps: 16.0, pr: 15.0, p1: 8.0 },
+            budget: Budget { sinks: 8.0, bias: 6.0, output: 15.0, drain: 20.0, clamps: 16.0, pr: 15.0, p1: 8.0 },
             vref_low_ua: 12.0,
             vpre: 0.18,
         }
@@ -1669,7 +1632,7 @@ mod tests {
     #[test]
     fn budget_lines_just_over_their_limits_fail() {
         let mut s = summaries();
-        s[1].budget.p1 += 129.9 - 92.0;
+        s[1].budget.p1 += 129.9 - 88.0;
         assert!(judge(&s, &targets()).is_ok());
         s[1].budget.p1 += 0.2;
         assert!(error(&s).contains("detect at ss_hot: total draw 130.1 uA at this worst corner, above 130 uA"), "{}", error(&s));
@@ -1687,20 +1650,15 @@ mod tests {
         assert!(error(&s).contains("clamps and their drivers draw 23.1 uA"));
 
         let mut s = summaries();
-        s[1].budget.vb = 8.9;
-        assert!(judge(&s, &targets()).is_ok());
-        s[1].budget.vb = 9.1;
-        assert!(error(&s).contains("VB branches draw 9.1 uA"));
-
-        s[1].budget.vb = f64::NAN;
-        assert!(error(&s).contains("VB branches"));
+        s[1].budget.clamps = f64::NAN;
+        assert!(error(&s).contains("detect at ss_hot: clamps and their drivers"));
     }
 
     #[test]
     fn the_worst_budget_corner_is_named_in_either_order() {
         let mut s = summaries();
-        s[0].budget.p1 += 39.0;
-        s[1].budget.p1 += 43.0;
+        s[0].budget.p1 += 43.0;
+        s[1].budget.p1 += 47.0;
         assert!(error(&s).contains("detect at ss_hot: total draw 135.0 uA"));
         s.reverse();
         assert!(error(&s).contains("detect at ss_hot: total draw 135.0 uA"));
@@ -1847,11 +1805,10 @@ mod tests {
         t.bias.ibias_ua = 3.0;
         t.bias.sink_m = 3;
         t.bias.mirror_m = 4;
-        t.vb.replica_m = 1;
-        t.vb.follower_m = 3;
+        t.vpre.diode_m = 3;
         let c = assemble(&t, &template()).currents();
         // sink 3 uA * 3 / 2, PB 3 uA * 4 / 2, branches PB * m / 2
-        for (value, expected) in [(c.sink, 4.5e-6), (c.pb, 6e-6), (c.vg, 3e-6), (c.vb, 9e-6), (c.vpr, 3e-6), (c.pa, 3e-6)] {
+        for (value, expected) in [(c.sink, 4.5e-6), (c.pb, 6e-6), (c.vpr, 9e-6), (c.pa, 3e-6)] {
             assert!((value - expected).abs() < 1e-15, "{} against {}", value, expected);
         }
     }
@@ -1873,22 +1830,23 @@ mod tests {
         assert!(check(text.replace("[clamp]\n", "[clamp]\nsettle = 2\n")).contains("unknown field `settle`"));
         assert!(check(text.replace("kc              = 0.5835", "kc              = 1.2")).contains("coupling.kc is 1.2"));
         assert!(check(text.replace("ibias_ua   = 2 ", "ibias_ua   = 0 ")).contains("bias.ibias_ua is 0, it must be positive"));
-        assert!(check(text.replace("sink_m     = 2 ", "sink_m     = 0 ")).contains("bias.sink_m must be 1 or more"));
+        let sink_line = text.lines().find(|l| l.starts_with("sink_m ")).unwrap();
+        let no_sink = sink_line.replacen(sink_line.split('#').next().unwrap().trim_end(), "sink_m     = 0", 1);
+        assert!(check(text.replace(sink_line, &no_sink)).contains("bias.sink_m must be 1 or more"));
         assert!(check(text.replace("nominal      = 0.6 ", "nominal      = 0.65")).contains("timing.nominal 0.65 V is not one of timing.inputs"));
         assert!(check(text.replace("[0.35, 0.475, 0.6, 0.725, 0.85]", "[0.35, 0.6, 0.475, 0.725, 0.85]")).contains("rising"));
         assert!(check(text.replace("{ typ = 1.0, wcs = 1.1, bcs = 0.9 }", "{ wcs = 1.1, bcs = 0.9 }")).contains("needs typ"));
         assert!(check(text.replace("n = { w = 0.5, l = 0.13, ng = 1 }\np = { w = 1,   l = 0.13, ng = 1 }", "n = { w = 0.5, l = 0.1, ng = 1 }\np = { w = 1,   l = 0.13, ng = 1 }")).contains("L of 0.13 um or more"));
     }
 
-    // The sizes of the hand-written template, with its one PB unit per VB branch.
+    // The sizes of the hand-written template.
     fn template() -> Chosen {
         Chosen { coupling_side: 8.0, flying_side: 6.0, drain_fingers: 2, preset_fingers: 1, clamp_fingers: 4, plate_units: 1, tg_units: 1, switch_fingers: 1 }
     }
 
     fn template_netlist() -> String {
         let mut t = targets();
-        t.vb.replica_m = 1;
-        t.vb.follower_m = 1;
+        t.bias.sink_m = 2;
         netlist(&assemble(&t, &template()))
     }
 
@@ -1900,11 +1858,11 @@ mod tests {
         assert!(text.ends_with(".ends detect\n"));
 
         let instances: Vec<&str> = text.lines().filter(|l| l.starts_with('X')).collect();
-        assert_eq!(instances.len(), 96);
+        assert_eq!(instances.len(), 93);
         let mut names: Vec<&str> = instances.iter().map(|l| l.split(' ').next().unwrap()).collect();
         names.sort();
         names.dedup();
-        assert_eq!(names.len(), 96, "instance names repeat");
+        assert_eq!(names.len(), 93, "instance names repeat");
 
         for line in [
             "XCF1 A1 B1 cap_cmim w=6u l=6u",
@@ -1914,22 +1872,78 @@ mod tests {
             "XMNRNB CLBR VSS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1",
             "XMNRPB CLBR VSS NRM VDD sg13_lv_pmos w=8u l=0.13u ng=2 m=1",
             "XMB0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=2",
-            "XMVBF VSS VG VB VB sg13_lv_pmos w=4u l=0.5u ng=1 m=1",
-            "XMVBU VB PB VDD VDD sg13_lv_pmos w=2u l=2u ng=1 m=1",
+            "XMIPRFN PRF PRB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1",
+            "XMIPRFP PRF PRB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1",
             "XMPA PA VPR VPRE VSS sg13_lv_nmos w=4u l=0.5u ng=2 m=1",
             "XCC_RP GRP PLRP cap_cmim w=8u l=8u",
             "XMF_P DP GP SP VSS sg13_lv_nmos w=20u l=0.5u ng=10 m=1",
             "XMD_N DN PRD VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1",
             "XMPS_RN SRN PRD VPRE VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1",
-            "XMCP_RN GRN CLBR VB VDD sg13_lv_pmos w=16u l=0.13u ng=4 m=1",
+            "XMCP_RN GRN CLBR VRST VDD sg13_lv_pmos w=16u l=0.13u ng=4 m=1",
             "XMSK_RN SRN IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=2",
-            "XMRBP_RN PLRN PRD VREF VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1",
+            "XMRBP_RN PLRN PRF VREF VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1",
             "XMT4P B2 P1B SRN VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1",
             "XMXN XN P1 VCMA VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1",
             "XMS3 B1 SH XN VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1",
         ] {
             assert!(text.lines().any(|l| l == line), "missing: {}", line);
         }
+    }
+
+    #[test]
+    fn the_plates_switch_on_prf_and_prb() {
+        let text = template_netlist();
+        let plates: Vec<Vec<&str>> = text.lines().filter(|l| l.starts_with("XMR")).map(|l| l.split(' ').collect()).collect();
+        assert_eq!(plates.len(), 8);
+        for side in ["RP", "RN"] {
+            for (kind, gate, rail) in [("AN", "PRF", "VRST"), ("AP", "PRB", "VRST"), ("BN", "PRB", "VREF"), ("BP", "PRF", "VREF")] {
+                let name = format!("XMR{}_{}", kind, side);
+                assert!(plates.iter().any(|nodes| nodes[0] == name && nodes[2] == gate && nodes[3] == rail), "{} should take {} and pass {}", name, gate, rail);
+            }
+        }
+
+        // PRF comes from its own inverter right after XMIPRB
+        let names: Vec<&str> = text.lines().map(|l| l.split(' ').next().unwrap()).collect();
+        let prb = names.iter().position(|n| *n == "XMIPRBP").unwrap();
+        assert_eq!(&names[prb + 1..prb + 3], &["XMIPRFN", "XMIPRFP"]);
+    }
+
+    #[test]
+    fn the_clamps_hold_the_gates_at_vrst_and_no_vb_is_left() {
+        let text = template_netlist();
+        let clamps: Vec<&str> = text.lines().filter(|l| l.starts_with("XMCN_") || l.starts_with("XMCP_")).collect();
+        assert_eq!(clamps.len(), 8);
+        for line in clamps {
+            assert_eq!(line.split(' ').nth(3), Some("VRST"), "{}", line);
+        }
+        for line in text.lines().filter(|l| l.starts_with('X')) {
+            assert!(!line.split(' ').any(|node| node == "VB" || node == "VG"), "{}", line);
+        }
+        for name in ["XMVGU", "XMVG", "XMVBU", "XMVBF", "XCVB"] {
+            assert!(!text.lines().any(|l| l.split(' ').next() == Some(name)), "{} is still there", name);
+        }
+    }
+
+    #[test]
+    fn the_vref_current_takes_the_plate_step_and_the_bootstrap() {
+        // 2 * 250 MHz * 100 fF * (0.4 * 0.3 V + 0.3 * 0.26 V) = 9.9 uA
+        let current = vref_current(250e6, 100e-15, 0.6, 0.3, 0.9, 0.6, 0.46, 0.2);
+        assert!((current - 9.9e-6).abs() < 1e-12, "{}", current);
+        // the plate step alone, 6.0 uA
+        let current = vref_current(250e6, 100e-15, 0.6, 0.0, 0.9, 0.6, 0.46, 0.2);
+        assert!((current - 6.0e-6).abs() < 1e-12, "{}", current);
+    }
+
+    #[test]
+    fn the_predicted_vref_current_reads_the_output_at_its_own_input() {
+        let point = Point { id: 2e-6, gm: 60e-6, gds: 1e-6, gmb: 10e-6, cgg: 70e-15, vth: 0.4, vdss: 0.1 };
+        let t = targets();
+        let states = t.timing.inputs.iter().map(|&vin| LevelState { vin, vg: vin, vout: vin - 0.14, vgs: 0.14, follower: point, sink: point, follower_margin: 0.5, sink_margin: 0.2 }).collect();
+        let levels = Levels { vrst: 0.9, vpr: 0.4, pa: 0.5, vpre: 0.2, preset_load: 0.0, cc: 100e-15, cf: 55e-15, cgg: 70e-15, cclamp: 1e-15, ctot: 66.7e-15, kc: 0.6, kb: 0.3, drain_ohm: 500.0, states };
+        let prediction = predict(&t, &levels);
+        // outputs 0.46 V at 0.6 V and 0.21 V at 0.35 V
+        assert!((prediction.vref_nominal - 9.9e-6).abs() < 1e-12, "{}", prediction.vref_nominal);
+        assert!((prediction.vref_low - 2.0 * 250e6 * 100e-15 * (0.4 * 0.55 + 0.3 * 0.01)).abs() < 1e-12, "{}", prediction.vref_low);
     }
 
     #[test]
