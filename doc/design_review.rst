@@ -167,7 +167,12 @@ adds is kept with the part it concerns.
        (doc/review_cases.rst, Section 2).
      - Rule for the sensors: the charge moved into a charge node in a
        period with P1 and in one without must agree within a limit set with
-       the sensor design. Not built yet (``horim:review:sensor_kickback``).
+       the sensor design. Covered on the schematic of ``detect`` by the own
+       rows charge_spread_fc, charge_step_fc and hold_step_mv of
+       ``charge_load``: spread 0.26 fC to 0.69 fC and P1 step 0.04 fC or
+       less at every corner; the hold step misses (up to 15.0 mV at
+       ff_cold). The fault clamp_without_pt fails charge_spread_fc
+       (doc/detect.rst, Section 7). The layout items stay on pending.
    * - R2
      - With INP and INN 0.5 V apart about 0.6 V, the sensor outputs push
        each other through the flying capacitors and the weak P1 sinks cannot
@@ -178,8 +183,9 @@ adds is kept with the part it concerns.
        40 uA sinks bring ff 125 C to 0.56 mV (doc/review_cases.rst,
        Section 3).
      - Rule: a CM sweep with a 0.5 V differential input, held to 6 mV, and
-       sinks sized so that outputs can fall within 1.4 ns. Not built yet
-       (``horim:review:differential_cm``).
+       sinks sized so that outputs can fall within 1.4 ns. The own row
+       cm_diff_error_mv (3 mV) on ``detect`` misses at ff_hot (-11.3 mV) and
+       ss_cold (-6.0 mV) (``horim:review:differential_cm``).
    * - R3
      - The sign from input CM to VFF is not defined. Exchanging X+ and X-
        in both views passes every row, yet drives stage N+1 the wrong way.
@@ -241,13 +247,18 @@ not built yet. They are listed in the following table.
        reaches -21 mV at ss -40 C, because neither flying capacitor settles
        (doc/review_cases.rst, Section 3).
      - The sampler switches are sized from the tables for settling at
-       ss -40 C. Not built yet (``horim:review:sampler_switches``).
+       ss -40 C. HORIM prints the on-resistance of every switch over its
+       range at every corner; the sample and plate gates reach 20 kOhm near
+       0.6 V at ss_cold, and wider gates did not help there (finding D4,
+       ``horim:review:sampler_switches``).
    * - R8
      - The four sensors with their flying-capacitor loads draw about 82 uA
        at tt with 3 uA sinks, about twice their 40 uA budget line
        (doc/review_cases.rst, Section 3).
      - HORIM's budget counts the sensors' recharge current from the sizes.
-       Not built yet (``horim:review:sensor_current``).
+       Done in ``horim size``, but the model gives 95 uA to 108 uA where the
+       bench measures 129 uA to 147 uA (finding D5,
+       ``horim:review:sensor_current``).
    * - R9
      - At the same 0.6 V input, sensor P and sensor RP differ by 10 mV at
        ss -40 C, because the input of P steps at the start of the hold
@@ -255,5 +266,105 @@ not built yet. They are listed in the following table.
        settle within P1; the probe's offset reads -16.6 mV there
        (doc/review_cases.rst, Section 3).
      - The signal and reference sensors see the same input timing, or
-       settle within P1 at every corner. Not built yet
+       settle within P1 at every corner. The own row
+       detect_arrival_shift_mv (1 mV) misses at every corner, 3.1 mV to
+       13.2 mV (finding D3, ``horim:review:sensor_timing``).
+
+6. Review of the revision
+=========================
+
+The plan was revised after a review of the revision (V1 to V5). The cover
+of each case in the built ``detect`` is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 60
+
+   * - No.
+     - Case
+     - Cover
+   * - V1
+     - A smaller clamp on the reference sensors gives them a different kc
+       and a different gate step at release.
+     - The netlist writer gives all four sensors the same clamp devices
+       and the same NOR and inverter; the reference NOR has its PT input on
+       VSS (unit test ``the_netlist_of_the_template_sizes``). The rows
+       detect_offset_nominal_mv and detect_cm_sensitivity_mv on the
+       schematic hold at tt and ff but miss at ss_cold and ss_hot
+       (doc/detect.rst, Section 7).
+   * - V2
+     - The reference plates step when PR falls, before the charge package,
+       as a step and not a ramp.
+     - The benches move the package 100 ps either way and drive it as a
+       current ramp; detect_arrival_shift_mv misses at every corner (finding
+       D3).
+   * - V3
+     - The amplifier has only P2 to settle if its inputs are reset in P1.
+     - Not built yet: the amplifier is the next issue
+       (``horim:own:ea_settle``).
+   * - V4
+     - The wake-up budget has no line for VB and its capacitor.
+     - Changed again: the clamps pull to VRST, which has no wake-up of its
+       own in this block (finding D1).
+   * - V5
+     - The current budget did not close with the probe's sensors.
+     - HORIM sums every line at every corner and fails the sizing above
+       130 uA; the bench breaks 130 uA at four corners (finding D5).
+
+7. Findings of the detect design
+================================
+
+Sizing and simulating ``detect`` found the following. Each was checked
+with the benches of doc/detect.rst, Section 9, and the study of its
+Section 8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - No.
+     - Finding
+     - Change and cover
+   * - D1
+     - VB cannot come from an NMOS source follower: a 20 um / 0.13 um
+       sg13_lv_nmos with its gate on VDD and its source at 0.8 V carries
+       35 nA at ss -40 C. The first netlist used a PMOS follower with a
+       4 uA pull-up instead, and VB sagged from 0.93 V to 0.73 V under the
+       clamp pulses (about 50 fC a sensor and period) at ss_cold.
+     - The clamps pull to VRST, the ADC's low-impedance 0.9 V supply, which
+       already takes the charge of the node resets. The charge spread and
+       step rows hold at every corner with it. At ff_hot the follower keeps only 149 mV
+       above saturation at 0.85 V input, which a lower clamp level would
+       ease.
+   * - D2
+     - The reference plates switched from PRD moved while the clamp was
+       still opening, and the reference gate kept part of that step: 2.4 mV
+       of offset at tt in a probe.
+     - The plates switch from PRF, one inverter after PRB, once the clamps
+       are open (unit test of the plate gates). detect_offset_nominal_mv is
+       0.005 mV at tt.
+   * - D3
+     - The followers start to rise when PR falls, before the node and the
+       reference plate fall, so the outputs reach their levels from above,
+       where only the sink pulls. The sample then depends on the arrival of
+       the package: 13.8 mV at tt with 2 uA sinks.
+     - 4 uA sinks halve the shift at tt (6.7 mV). Open: an enable of the
+       followers after the latest package, with a sampler that does not
+       couple the outputs, is the next design step
        (``horim:review:sensor_timing``).
+   * - D4
+     - At ss_cold and ss_hot the offset (-21.2 mV and -11.2 mV) and the CM
+       sensitivity (19.8 mV and 10.9 mV) stay large. The plate and sample
+       gates reach 20 kOhm near 0.6 V at ss_cold, but 8 um / 16 um plate
+       gates made the offset worse (-43 mV), so the charge that the gates
+       put on the plates and outputs, which again only the sink removes,
+       dominates.
+     - Open (``horim:review:sampler_switches`` and the detect rows on
+       pending).
+   * - D5
+     - HORIM's current model gives 95 uA to 108 uA, the bench 129 uA to
+       147 uA. The model leaves out clock-node wiring and drain
+       capacitance, crowbar current and the sinks' pull on VPRE.
+     - Open (``horim:review:sensor_current``); the supply row of
+       ``detect`` stays on pending.
+

@@ -5,7 +5,9 @@
 # python3 studies/detect/variants.py
 #
 # Writes build/detect_study/netlists/NAME.spice, each a copy of
-# base_detect.spice with the changes named in VARIANTS applied in order.
+# base_detect.spice with the changes named in VARIANTS applied in order, and
+# the netlists of COMMITTED, copies of netlist/detect.spice with their sinks
+# set to a number of units.
 
 import os
 import re
@@ -33,6 +35,10 @@ def insert_before(marker, lines, text):
 
 def sink6(text):
     return sub(r"^(XMSK_\w+ S\w+ IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1) m=2", r"\1 m=6", text)
+
+
+def sinks(units):
+    return lambda text: sub(r"^(XMSK_\w+ S\w+ IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1) m=\d+", rf"\g<1> m={units}", text)
 
 
 def prf(text):
@@ -123,11 +129,21 @@ VARIANTS = {
 }
 
 
+COMMITTED = {
+    "n2": [sinks(2)],
+    "n4": [sinks(4)],
+    "n6": [sinks(6)],
+    "nlate2": [sinks(2), late],
+    "nlate6": [sinks(6), late],
+}
+
+
 def main():
     base = open(os.path.join(HERE, "base_detect.spice")).read()
+    committed = open(os.path.join(HERE, "..", "..", "netlist", "detect.spice")).read()
     os.makedirs(OUT, exist_ok=True)
-    for name, changes in VARIANTS.items():
-        text = base
+    for name, changes in list(VARIANTS.items()) + list(COMMITTED.items()):
+        text = committed if name in COMMITTED else base
         for change in changes:
             text = change(text)
         with open(os.path.join(OUT, name + ".spice"), "w") as out:

@@ -12,12 +12,16 @@ This release holds the gm/ID and rppd tables that HORIM builds with ngspice
 from the kit's models (`horim tables`, checked against direct points by
 `horim check tables`), the table-based sizing of the DAC unit and of the CM
 adjust stage (`horim size`), the Gm prediction for every DAC code and corner
-(`horim predict`), and two signed-off cells: the 11 x 11 common-centroid DAC
-array (`horim tile`, with its own checks `horim check centroid` and
-`horim check guard-ring`) and `cm_adjust`, its core drawn by
-cells/cm_adjust_core.py and placed above the array by
-`horim compose cm-adjust`. Schematics come from `horim netlist`. What is not
-built yet is listed in signoff/pending.
+(`horim predict`), and two laid-out cells that pass drc, lvs and pex of
+`signoff run`: the 11 x 11 common-centroid DAC array (`horim tile`, with its
+own checks `horim check centroid` and `horim check guard-ring`) and
+`cm_adjust`, its core drawn by cells/cm_adjust_core.py and placed above the
+array by `horim compose cm-adjust`. The charge sensors and the sampler form
+the cell `detect`, sized by `horim size` and held to its own rows on the
+schematic by the benches charge_load, detect_sweep and cm_diff; it is not
+laid out yet (doc/detect.rst). Schematics come from `horim netlist`. The
+last line of `signoff run` is SIGNOFF OPEN, not SIGNOFF PASS: what is not
+built or not met yet is listed in signoff/pending.
 
 ## Set-up and use
 
