@@ -354,13 +354,16 @@ Section 8.
        (``horim:review:sensor_timing``).
    * - D4
      - At ss_cold and ss_hot the offset (-21.2 mV and -11.2 mV) and the CM
-       sensitivity (19.8 mV and 10.9 mV) stay large. The plate and sample
-       gates reach 20 kOhm near 0.6 V at ss_cold, but 8 um / 16 um plate
-       gates made the offset worse (-43 mV), so the charge that the gates
-       put on the plates and outputs, which again only the sink removes,
-       dominates.
+       sensitivity (19.8 mV and 10.9 mV) stay large. At ss_cold the
+       reference plate floats for a moment between its VRST and VREF gates,
+       is kicked to 1.35 V by their edges and settles through a VREF gate of
+       20 kOhm near 0.6 V; 8 um / 16 um plate gates alone made the offset
+       worse (-43 mV).
      - Open (``horim:review:sampler_switches`` and the detect rows on
-       pending).
+       pending). Opening the VRST side after the VREF side is on and wider
+       plate gates bring the ss_cold offset to -8.9 mV at 20 uA more
+       (doc/detect.rst, Section 8); a VREF switch with a constant gate
+       drive is the next step.
    * - D5
      - HORIM's current model gives 95 uA to 108 uA, the bench 129 uA to
        147 uA. The model leaves out clock-node wiring and drain

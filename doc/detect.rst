@@ -245,11 +245,16 @@ corner's libraries. The variants are listed in the following table.
    n2      this netlist (clamps to VRST, plates from PRF) with 2 uA sinks
    n4      this netlist as committed, 4 uA sinks
    n6      this netlist with 6 uA sinks
+   nlf     n4 with the late enable of late6 and the four capacitors of fourpc,
+           precharged through the output presets instead of extra switches
+   prg     n4 with the VRST side of the plates opened on PRG, one inverter
+           after PRF, so the VREF side is on before the VRST side is off
+   prgw    prg with 8 um / 16 um plate gates
    ======  ===================================================================
 
 The figures are given in the following table, in the order tt / ss_cold /
-ff_hot (runs of 2026-12-21 with a 20 ps time step; fourpc's sweep did not
-run at ff_hot).
+ff_hot (runs of 2026-12-21; base to n6 with a 20 ps largest step, nlf, prg
+and prgw with the benches' 40 ps; fourpc's sweep did not run at ff_hot).
 
 .. table:: Variant figures
 
@@ -264,6 +269,9 @@ run at ff_hot).
    n2      5.1 / 29.6 / 2.0      -3.6 / -35.4 / 5.7    14.8 / 25.6 / 9.2     1.4 / -7.2 / -13.4     9.3 / 5.0 / 1.0       131 / 127 / 135
    n4      3.1 / 20.2 / 0.8      0.1 / -21.2 / 5.9     6.7 / 9.6 / 5.5       3.6 / -6.1 / -10.9     8.9 / 8.4 / 0.9       141 / 136 / 147
    n6      2.7 / 16.5 / 1.4      0.5 / -17.0 / 5.6     4.6 / 6.2 / 4.3       1.9 / -12.9 / -9.1     3.8 / 8.8 / 0.9       152 / 145 / 160
+   nlf     5.4 / 31.0 / 2.1      -5.5 / -31.4 / -0.2   2.1 / 4.6 / 2.2       5.0 / -11.9 / -2.8     4.9 / 8.1 / 1.4       151 / 142 / 173
+   prg     2.9 / 19.3 / 0.8      -0.1 / -20.6 / 4.8    6.4 / 9.0 / 5.7       4.1 / -3.5 / -11.3     8.9 / 8.4 / 0.9       147 / 142 / 153
+   prgw    1.8 / 9.0 / 1.2       -0.2 / -8.9 / 1.6     6.8 / 9.0 / 5.6       4.7 / -1.4 / -11.3     8.9 / 8.5 / 0.9       167 / 161 / 175
    ======  ====================  ====================  ====================  =====================  ====================  =================
 
 The study shows the following.
@@ -277,13 +285,22 @@ The study shows the following.
    arrival shift to 2.5 mV to 7.0 mV but leaves large offsets, because the
    flying capacitors then couple outputs that rise together from VPRE.
 2. At ss_cold and ss_hot the offset and the CM sensitivity stay large in
-   every variant. Wider plate and sample gates made ss_cold worse (offset
-   -43 mV with 8 um / 16 um plate gates), so the cause is not the
-   on-resistance alone but the charge the gates put on the plates and the
-   outputs, which again only the sink removes.
+   every variant. At ss_cold the reference plate floats between the VRST
+   and VREF gates for a moment, is kicked by their gate edges to 1.35 V,
+   and then settles to VREF through the VREF gate, which has 20 kOhm
+   near 0.6 V; at the end of P1 the reference output is still 9 mV high.
+   Wider plate gates alone made it worse (offset -43 mV with 8 um / 16 um),
+   because their edges kick harder. Opening the VRST side one inverter
+   later (prg) keeps the plate driven and halves the kick; with wide gates
+   on top (prgw) the ss_cold offset falls to -8.9 mV, at 20 uA more. The
+   VREF gate needs a constant gate drive that does not depend on the
+   level, such as a bootstrapped switch.
 3. The four-capacitor sampler referenced to VCMA removes the coupling
    between sensor outputs (false CM error 0.9 mV at ff_hot, -0.5 mV at tt)
-   but halves the gain and costs about 30 uA.
+   but halves the gain and costs about 30 uA. With the late enable (nlf)
+   the outputs rise from VPRE with their capacitors, and at ff_hot every
+   detected-error row but the arrival shift (2.2 mV) is met, while the
+   cell draws 173 uA.
 4. The current model of HORIM misses 20 uA to 40 uA against every bench
    (Section 6), and no variant meets the 130 uA line.
 

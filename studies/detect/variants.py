@@ -72,42 +72,61 @@ def late(text):
     return sub(r"^(XMPS_\w+ S\w+) PRD ", r"\1 DENB ", text)
 
 
-def fourpc(text):
+def four(text):
     start = text.index("* flying capacitors")
     end = text.index(".ends detect")
     sampler = ""
-    for name in ["SP", "SN", "SRP", "SRN"]:
-        sampler += f"XCS{name} T{name} B{name} cap_cmim w=6u l=6u\n"
-    previous = "P1"
-    for stage in range(1, 5):
-        output = "P1DL" if stage == 4 else f"Q{stage}"
-        sampler += (f"XMQ{stage}N {output} {previous} VSS VSS sg13_lv_nmos w=0.5u l=0.26u ng=1 m=1\n"
-                    f"XMQ{stage}P {output} {previous} VDD VDD sg13_lv_pmos w=1u l=0.26u ng=1 m=1\n")
-        previous = output
-    sampler += ("XMNAN1 S1B P1 NAM VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1\n"
-                "XMNAN2 NAM P1DL VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1\n"
-                "XMNAP1 S1B P1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1\n"
-                "XMNAP2 S1B P1DL VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1\n"
-                "XMS1N S1 S1B VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1\n"
-                "XMS1P S1 S1B VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1\n"
-                "XMPCNA PC P1B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1\n"
-                "XMPCNB PC P1DL VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1\n"
-                "XMPCPA PCM P1B VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1\n"
-                "XMPCPB PC P1DL PCM VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1\n")
     for number, name in enumerate(["SP", "SN", "SRP", "SRN"], 1):
-        sampler += (f"XMPR{number} T{name} PC VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1\n"
-                    f"XMT{number}N T{name} S1 {name} VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1\n"
-                    f"XMT{number}P T{name} S1B {name} VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1\n"
+        sampler += (f"XCS{name} T{name} B{name} cap_cmim w=6u l=6u\n"
+                    f"XMT{number}N T{name} P1 {name} VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1\n"
+                    f"XMT{number}P T{name} P1B {name} VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1\n"
                     f"XMB{number} B{name} P1 VCMA VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1\n")
     sampler += ("XMXP XP P1 VCMA VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1\n"
                 "XMXN XN P1 VCMA VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1\n")
-
-    # signal caps across X+ X-, reference caps reversed
     shares = [("TSP", "XP"), ("BSP", "XN"), ("TSN", "XP"), ("BSN", "XN"),
               ("TSRP", "XN"), ("BSRP", "XP"), ("TSRN", "XN"), ("BSRN", "XP")]
     for number, (plate, node) in enumerate(shares, 1):
         sampler += f"XMS{number} {plate} SH {node} VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1\n"
     return text[:start] + sampler + text[end:]
+
+
+def fourpc(text):
+    # four(), with the top plates precharged to VSS in the first 0.2 ns of P1
+    text = four(text)
+    previous = "P1"
+    gates = ""
+    for stage in range(1, 5):
+        output = "P1DL" if stage == 4 else f"Q{stage}"
+        gates += (f"XMQ{stage}N {output} {previous} VSS VSS sg13_lv_nmos w=0.5u l=0.26u ng=1 m=1\n"
+                  f"XMQ{stage}P {output} {previous} VDD VDD sg13_lv_pmos w=1u l=0.26u ng=1 m=1\n")
+        previous = output
+    gates += ("XMNAN1 S1B P1 NAM VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1\n"
+              "XMNAN2 NAM P1DL VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1\n"
+              "XMNAP1 S1B P1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1\n"
+              "XMNAP2 S1B P1DL VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1\n"
+              "XMS1N S1 S1B VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1\n"
+              "XMS1P S1 S1B VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1\n"
+              "XMPCNA PC P1B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1\n"
+              "XMPCNB PC P1DL VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1\n"
+              "XMPCPA PCM P1B VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1\n"
+              "XMPCPB PC P1DL PCM VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1\n")
+    for number, name in enumerate(["SP", "SN", "SRP", "SRN"], 1):
+        gates += f"XMPR{number} T{name} PC VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1\n"
+    text = insert_before("XCSSP ", gates, text)
+    text = sub(r"^(XMT\dN \S+) P1 ", r"\1 S1 ", text)
+    return sub(r"^(XMT\dP \S+) P1B ", r"\1 S1B ", text)
+
+
+def prg(text):
+    # the VRST PMOS of the plates leaves on PRG, after the VREF side is on
+    text = insert_before("XMNSNA", "XMIPRGN PRG PRF VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1\n"
+                                   "XMIPRGP PRG PRF VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1\n", text)
+    return sub(r"^(XMRAP_\w+ \w+) PRB ", r"\1 PRG ", text)
+
+
+def wide_plates(text):
+    text = sub(r"^(XMR[AB]N_\w+ .*) w=2u l=0.13u ng=1", r"\1 w=8u l=0.13u ng=4", text)
+    return sub(r"^(XMR[AB]P_\w+ .*) w=4u l=0.13u ng=2", r"\1 w=16u l=0.13u ng=8", text)
 
 
 def wide(text):
@@ -135,6 +154,10 @@ COMMITTED = {
     "n6": [sinks(6)],
     "nlate2": [sinks(2), late],
     "nlate6": [sinks(6), late],
+    "nlf": [late, four],
+    "nlf2": [sinks(2), late, four],
+    "prg": [prg],
+    "prgw": [prg, wide_plates],
 }
 
 
