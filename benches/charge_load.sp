@@ -70,10 +70,12 @@ set num_threads=1
 option reltol=1e-4 abstol=1e-13 chgtol=1e-17
 tran 5p 56.2n 0 10p
 
-* differential error of periods 2 to 13 in fC, and the node at the end of P1
-let diff = vector(12)
-let holdp = vector(12)
-let holdn = vector(12)
+* Values go out by print at 17 digits, because echo rounds to 6 and the
+* post takes differences of them.
+set numdgt=17
+
+* differential error of periods 2 to 13 in fC and the nodes at the end of
+* P1, for horim post charge-load
 let k = 2
 while k < 14
   let from = 4n * k + 3.5n
@@ -84,44 +86,19 @@ while k < 14
   meas tran qbn integ i(v.xbaren.vtake) from=$&from to=$&to
   meas tran hp  find v(inp) at=$&from
   meas tran hn  find v(inn) at=$&from
-  let diff[k - 2] = ((qp - qbp) - (qn - qbn)) * 1e15
-  let holdp[k - 2] = hp
-  let holdn[k - 2] = hn
+
+  * two-digit names
+  if k < 10
+    set period = "0$&k"
+  else
+    set period = "$&k"
+  end
+  let charge_diff_{$period} = ((qp - qbp) - (qn - qbn)) * 1e15
+  let hold_p_{$period} = hp
+  let hold_n_{$period} = hn
+  print charge_diff_{$period}
+  print hold_p_{$period}
+  print hold_n_{$period}
   let k = k + 1
 end
-print diff
-
-let charge_spread_fc = vecmax(diff) - vecmin(diff)
-
-* Periods 2, 4, ... have P1. Per input pair, the last period with P1 against
-* the last one without, and two periods without P1 for the resolution.
-let step = 0
-let hold = 0
-let repeat = 0
-let pair = 0
-while pair < 3
-  let with = 4 * pair + 2
-  let without = 4 * pair + 3
-  let change = abs(diff[with] - diff[without])
-  if change > step
-    let step = change
-  end
-  let change = abs(holdp[with] - holdp[without]) * 1000
-  if change > hold
-    let hold = change
-  end
-  let change = abs(holdn[with] - holdn[without]) * 1000
-  if change > hold
-    let hold = change
-  end
-  let change = abs(diff[without] - diff[without - 2])
-  if change > repeat
-    let repeat = change
-  end
-  let pair = pair + 1
-end
-echo charge_spread_fc = $&charge_spread_fc
-echo charge_step_fc = $&step
-echo hold_step_mv = $&hold
-echo charge_repeat_fc = $&repeat
 .endc

@@ -48,10 +48,11 @@ xdut  VDD 0 INP INN VREF VRST VCMA PR PT P1 IBIAS XP XN detect
 set num_threads=1
 option reltol=1e-4
 
-* kept in the const plot across the reset
-setplot const
-let keep = vector(4)
+* Values go out by print at 17 digits, because echo rounds to 6 and the
+* post takes differences of them.
+set numdgt=17
 
+* samples and currents for horim post cm-diff
 tran 10p 50n 0 40p
 let xd = v(xp) - v(xn)
 meas tran xzero find xd at=17.85n
@@ -61,10 +62,16 @@ meas tran xneg  find xd at=49.85n
 * VDD current includes the bias current fed into IBIAS
 meas tran supply avg i(vvdd) from=8.1n to=16.1n
 meas tran vref   avg i(vvref) from=8.1n to=16.1n
-let keep[0] = (xpos - xneg) / 40m
-let keep[1] = xzero
-let keep[2] = -supply * 1e6
-let keep[3] = vref * 1e6
+let sample_zero = xzero
+let sample_pos = xpos
+let sample_neg = xneg
+let supply_equal_ua = -supply * 1e6
+let vref_equal_ua = vref * 1e6
+print sample_zero
+print sample_pos
+print sample_neg
+print supply_equal_ua
+print vref_equal_ua
 
 alterparam levelp = 0.85
 alterparam leveln = 0.35
@@ -73,17 +80,8 @@ tran 10p 18n 0 40p
 let xd = v(xp) - v(xn)
 meas tran xdiff find xd at=17.85n
 meas tran supply avg i(vvdd) from=8.1n to=16.1n
-let gain = keep[0]
-let vref_current_ua = keep[3]
-let supply_current_ua = keep[2]
-let differential_ua = -supply * 1e6
-if differential_ua > supply_current_ua
-  let supply_current_ua = differential_ua
-end
-
-let cm_diff_error_mv = (xdiff - keep[1]) / gain * 1000
-echo detect_gain = $&gain
-echo cm_diff_error_mv = $&cm_diff_error_mv
-echo supply_current_ua = $&supply_current_ua
-echo vref_current_ua = $&vref_current_ua
+let sample_diff = xdiff
+let supply_diff_ua = -supply * 1e6
+print sample_diff
+print supply_diff_ua
 .endc

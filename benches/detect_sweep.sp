@@ -51,13 +51,16 @@ xdut  VDD 0 INP INN VREF VRST VCMA PR PT P1 IBIAS XP XN detect
 set num_threads=1
 option reltol=1e-4
 
-* sampled X+ - X- at the end of the sharing, before the next P1; the
-* vectors live in the const plot so that they survive each reset
+* Values go out by print at 17 digits, because echo rounds to 6 and the
+* post takes differences of them.
+set numdgt=17
+
+* X+ - X- sampled at the end of the sharing, before the next P1, printed as
+* x_level_arrival_step for horim post detect-sweep. Levels and shifts live
+* in the const plot so that they survive each reset.
 setplot const
 let levels = vector(5) * 0.125 + 0.35
 let shifts = vector(3) * 100p - 100p
-let x = vector(45)
-let row = 0
 let i = 0
 while i < 5
   let j = 0
@@ -72,50 +75,16 @@ while i < 5
     meas tran xzero find xd at=17.85n
     meas tran xpos  find xd at=33.85n
     meas tran xneg  find xd at=49.85n
-    let x[row] = xzero
-    let x[row + 1] = xpos
-    let x[row + 2] = xneg
-    let row = row + 3
+    set level_index = "$&i"
+    set arrival_index = "$&j"
+    let x_{$level_index}_{$arrival_index}_0 = xzero
+    let x_{$level_index}_{$arrival_index}_1 = xpos
+    let x_{$level_index}_{$arrival_index}_2 = xneg
+    print x_{$level_index}_{$arrival_index}_0
+    print x_{$level_index}_{$arrival_index}_1
+    print x_{$level_index}_{$arrival_index}_2
     let j = j + 1
   end
   let i = i + 1
 end
-
-* gain at 0.6 V, nominal arrival (level 2, shift 1)
-let base = 3 * (2 * 3 + 1)
-let gain = (x[base + 1] - x[base + 2]) / 40m
-echo detect_gain = $&gain
-
-* E(level, e) over the gain, in mV; CM sensitivity against 0.6 V, arrival
-* shift against the nominal arrival at the same level and e
-let sens = 0
-let arrival = 0
-let i = 0
-while i < 5
-  let k = 0
-  while k < 3
-    let nominal = x[3 * (3 * i + 1) + k] / gain * 1000
-    let centre  = x[base + k] / gain * 1000
-    let change  = abs(nominal - centre)
-    if change > sens
-      let sens = change
-    end
-    let early = x[3 * (3 * i) + k] / gain * 1000
-    let late  = x[3 * (3 * i + 2) + k] / gain * 1000
-    let change = abs(early - nominal)
-    if change > arrival
-      let arrival = change
-    end
-    let change = abs(late - nominal)
-    if change > arrival
-      let arrival = change
-    end
-    let k = k + 1
-  end
-  let i = i + 1
-end
-let offset = x[base] / gain * 1000
-echo cm_sensitivity_mv = $&sens
-echo arrival_shift_mv = $&arrival
-echo offset_nominal_mv = $&offset
 .endc

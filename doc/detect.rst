@@ -339,5 +339,13 @@ exist.
   the reference sample, then INP at 0.85 V and INN at 0.35 V; it also gives
   the VDD and VREF currents over one 8 ns frame at e = 0.
 
+The decks print only the measured samples, charges, node voltages and
+currents, at 17 digits. ``horim post detect-sweep``, ``horim post
+charge-load`` and ``horim post cm-diff`` (horim/src/detect_post.rs, run by
+``signoff`` after each run) compute the figures from them and fail on a
+missing, repeated or garbled value and on a zero gain. On the same tt run
+they give the figures that the decks computed before, to every printed
+digit.
+
 The detect_sweep bench takes about 80 s a corner on one thread with a 40 ps
 largest step; with a 20 ps step the figures moved by 0.1 mV or less at tt.

@@ -7,6 +7,7 @@ pub mod cm_adjust;
 pub mod compose;
 pub mod design;
 pub mod detect;
+pub mod detect_post;
 pub mod layout;
 pub mod netlist;
 pub mod placement;

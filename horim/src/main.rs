@@ -16,6 +16,9 @@ const USAGE: &str = "usage:
   horim compose cm-adjust [--design FILE] [--grid JSON] [--out GDS]
   horim place [--design FILE]
   horim post gm-codes [--log FILE] [--predictions FILE] [--corner NAME]
+  horim post detect-sweep [--log FILE]
+  horim post charge-load [--log FILE]
+  horim post cm-diff [--log FILE]
   horim check centroid GDS [--design FILE]
   horim check guard-ring GDS
   horim check tables [--points FILE] [--tables DIR]";
@@ -194,6 +197,9 @@ fn run(args: &[String]) -> Result<String, Error> {
             check::guard_ring(Path::new(path))
         }
         ["post", "gm-codes"] => horim::post::gm_codes(&args[2..]),
+        ["post", "detect-sweep"] => horim::detect_post::detect_sweep(&args[2..]),
+        ["post", "charge-load"] => horim::detect_post::charge_load(&args[2..]),
+        ["post", "cm-diff"] => horim::detect_post::cm_diff(&args[2..]),
         _ => Err(USAGE.into()),
     }
 }

@@ -26,22 +26,32 @@ pub struct GmCodesOptions {
 /// The flags first, then signoff's SIGNOFF_DIR (its run.log) and
 /// SIGNOFF_CORNER. An empty variable counts as unset.
 pub fn gm_codes_options(args: &[String], signoff_dir: Option<String>, signoff_corner: Option<String>) -> Result<GmCodesOptions, Error> {
-    let mut log = signoff_dir.filter(|d| !d.is_empty()).map(|d| PathBuf::from(d).join("run.log"));
-    let mut predictions = PathBuf::from("build/horim/predictions.csv");
-    let mut corner = signoff_corner.filter(|c| !c.is_empty());
-    let mut rest = args.iter();
-    while let Some(flag) = rest.next() {
-        let value = rest.next().ok_or_else(|| Error::from(format!("post gm-codes: {} needs a value\n{}", flag, GM_CODES_USAGE)))?;
-        match flag.as_str() {
-            "--log" => log = Some(PathBuf::from(value)),
-            "--predictions" => predictions = PathBuf::from(value),
-            "--corner" => corner = Some(value.clone()),
-            _ => return Err(format!("post gm-codes: unknown option {}\n{}", flag, GM_CODES_USAGE).into()),
-        }
-    }
-    let log = log.ok_or_else(|| Error::from(format!("post gm-codes: SIGNOFF_DIR is unset and no --log given\n{}", GM_CODES_USAGE)))?;
+    let (log, mut given) = options("gm-codes", GM_CODES_USAGE, &["--predictions", "--corner"], args, signoff_dir)?;
+    let predictions = given.remove("--predictions").map_or_else(|| PathBuf::from("build/horim/predictions.csv"), PathBuf::from);
+    let corner = given.remove("--corner").or(signoff_corner.filter(|c| !c.is_empty()));
     let corner = corner.ok_or_else(|| Error::from(format!("post gm-codes: SIGNOFF_CORNER is unset and no --corner given\n{}", GM_CODES_USAGE)))?;
     Ok(GmCodesOptions { log, predictions, corner })
+}
+
+/// The log of a post that takes no other flag
+pub fn log_option(command: &str, usage: &str, args: &[String], signoff_dir: Option<String>) -> Result<PathBuf, Error> {
+    Ok(options(command, usage, &[], args, signoff_dir)?.0)
+}
+
+/// The log (--log, else SIGNOFF_DIR's run.log) and the other known flags
+fn options(command: &str, usage: &str, known: &[&str], args: &[String], signoff_dir: Option<String>) -> Result<(PathBuf, BTreeMap<String, String>), Error> {
+    let mut given = BTreeMap::new();
+    let mut rest = args.iter();
+    while let Some(flag) = rest.next() {
+        let value = rest.next().ok_or_else(|| Error::from(format!("post {}: {} needs a value\n{}", command, flag, usage)))?;
+        if flag != "--log" && !known.contains(&flag.as_str()) {
+            return Err(format!("post {}: unknown option {}\n{}", command, flag, usage).into());
+        }
+        given.insert(flag.clone(), value.clone());
+    }
+    let log = given.remove("--log").map(PathBuf::from).or_else(|| signoff_dir.filter(|d| !d.is_empty()).map(|d| PathBuf::from(d).join("run.log")));
+    let log = log.ok_or_else(|| Error::from(format!("post {}: SIGNOFF_DIR is unset and no --log given\n{}", command, usage)))?;
+    Ok((log, given))
 }
 
 // ---------------------------------------------------------------------------
@@ -61,6 +71,38 @@ pub fn log_gm(log: &str) -> Result<Vec<f64>, Error> {
         }
     }
     (0..GM_CODES).map(|code| values.get(&code).copied().ok_or_else(|| Error::from(format!("no line gm_code_{:02}", code)))).collect()
+}
+
+/// The values of the lines "name = value" of a log, each name exactly once.
+/// A line starting with a family prefix must be one of the names.
+pub fn log_values(log: &str, names: &[String], families: &[&str]) -> Result<BTreeMap<String, f64>, Error> {
+    let mut values = BTreeMap::new();
+    for line in log.lines().map(str::trim) {
+        let word = line.split(|c: char| c == '=' || c.is_whitespace()).next().unwrap_or("");
+        if !names.iter().any(|n| n == word) && !families.iter().any(|f| word.starts_with(f)) {
+            continue;
+        }
+        let (name, value) = line.split_once('=').map(|(n, v)| (n.trim(), v.trim())).ok_or_else(|| Error::from(format!("garbled line '{}'", line)))?;
+        if name != word || !names.iter().any(|n| n == name) {
+            return Err(format!("garbled line '{}'", line).into());
+        }
+        let value = value.parse::<f64>().map_err(|_| Error::from(format!("{} = '{}' is not a number", name, value)))?;
+        if !value.is_finite() {
+            return Err(format!("{} = {} is not finite", name, value).into());
+        }
+        if values.insert(name.to_string(), value).is_some() {
+            return Err(format!("{} is printed twice", name).into());
+        }
+    }
+    if let Some(name) = names.iter().find(|n| !values.contains_key(*n)) {
+        return Err(format!("no line {}", name).into());
+    }
+    Ok(values)
+}
+
+/// A file of a post, as text
+pub fn read(command: &str, path: &Path) -> Result<String, Error> {
+    std::fs::read_to_string(path).map_err(|e| Error::from(format!("post {}: {}: {}", command, path.display(), e)))
 }
 
 /// Predicted Gm by code at one corner
@@ -125,15 +167,46 @@ pub fn figures(simulated: &[f64], predicted: &[f64]) -> String {
 /// `horim post gm-codes`: both files are read and checked before any figure.
 pub fn gm_codes(args: &[String]) -> Result<String, Error> {
     let options = gm_codes_options(args, std::env::var("SIGNOFF_DIR").ok(), std::env::var("SIGNOFF_CORNER").ok())?;
-    let log = read(&options.log)?;
-    let predictions = read(&options.predictions)?;
+    let log = read("gm-codes", &options.log)?;
+    let predictions = read("gm-codes", &options.predictions)?;
     let simulated = log_gm(&log).map_err(|e| Error::from(format!("post gm-codes: {}: {}", options.log.display(), e)))?;
     let predicted = predicted_gm(&predictions, &options.corner).map_err(|e| Error::from(format!("post gm-codes: {}: {}", options.predictions.display(), e)))?;
     Ok(figures(&simulated, &predicted))
 }
 
-fn read(path: &Path) -> Result<String, Error> {
-    std::fs::read_to_string(path).map_err(|e| Error::from(format!("post gm-codes: {}: {}", path.display(), e)))
+// ---------------------------------------------------------------------------
+// Printing
+// ---------------------------------------------------------------------------
+
+/// Lines "name = value" at six significant digits, every value finite
+pub fn figure_lines(figures: &[(&str, f64)]) -> Result<String, Error> {
+    if let Some((name, value)) = figures.iter().find(|(_, v)| !v.is_finite()) {
+        return Err(format!("{} comes out as {}", name, value).into());
+    }
+    Ok(figures.iter().map(|(name, value)| format!("{} = {}", name, six_digits(*value))).collect::<Vec<_>>().join("\n"))
+}
+
+/// C's %G, as ngspice's echo prints a value
+pub fn six_digits(value: f64) -> String {
+    if value == 0.0 {
+        return "0".into();
+    }
+    let scientific = format!("{:.5e}", value);
+    let (mantissa, exponent) = scientific.split_once('e').unwrap_or((&scientific, "0"));
+    let exponent: i32 = exponent.parse().unwrap_or(0);
+    if (-4..6).contains(&exponent) {
+        without_zeros(&format!("{:.*}", (5 - exponent) as usize, value))
+    } else {
+        format!("{}E{}{:02}", without_zeros(mantissa), if exponent < 0 { '-' } else { '+' }, exponent.abs())
+    }
+}
+
+fn without_zeros(number: &str) -> String {
+    if number.contains('.') {
+        number.trim_end_matches('0').trim_end_matches('.').to_string()
+    } else {
+        number.to_string()
+    }
 }
 
 // ---------------------------------------------------------------------------
@@ -253,6 +326,41 @@ mod tests {
         assert!(predicted_gm(&second, "tt").unwrap_err().0.contains("a second Gm of code 9 at tt"));
         let header = predictions().replace(PREDICTIONS_HEADER, "corner,code,value");
         assert!(predicted_gm(&header, "tt").unwrap_err().0.contains("header 'corner,code,value'"));
+    }
+
+    #[test]
+    fn figures_print_as_ngspice_echo_does() {
+        for (value, text) in [
+            (0.516236412, "0.516236"),
+            (3.570741, "3.57074"),
+            (140.96284, "140.963"),
+            (0.004569191, "0.00456919"),
+            (0.0001, "0.0001"),
+            (9.999996e-5, "0.0001"),
+            (1.5e-5, "1.5E-05"),
+            (-2.5e-12, "-2.5E-12"),
+            (123456.4, "123456"),
+            (999999.6, "1E+06"),
+            (1234567.0, "1.23457E+06"),
+            (-0.7, "-0.7"),
+            (0.46780000000001, "0.4678"),
+            (0.0, "0"),
+        ] {
+            assert_eq!(six_digits(value), text, "{}", value);
+        }
+        assert_eq!(figure_lines(&[("a_mv", 1.25), ("b_ua", -3.0)]).unwrap(), "a_mv = 1.25\nb_ua = -3");
+        assert_eq!(figure_lines(&[("a_mv", 1.25), ("b_ua", f64::INFINITY)]).unwrap_err().0, "b_ua comes out as inf");
+    }
+
+    #[test]
+    fn a_post_without_flags_takes_only_the_log() {
+        let args = |list: &[&str]| list.iter().map(|s| s.to_string()).collect::<Vec<String>>();
+        let usage = "usage: horim post cm-diff [--log FILE]";
+        assert_eq!(log_option("cm-diff", usage, &[], Some("build/signoff/run2".into())).unwrap(), PathBuf::from("build/signoff/run2/run.log"));
+        assert_eq!(log_option("cm-diff", usage, &args(&["--log", "a.log"]), Some("x".into())).unwrap(), PathBuf::from("a.log"));
+        assert!(log_option("cm-diff", usage, &[], Some(String::new())).unwrap_err().0.starts_with("post cm-diff: SIGNOFF_DIR is unset and no --log given\nusage"));
+        assert!(log_option("cm-diff", usage, &args(&["--corner", "tt"]), Some("x".into())).unwrap_err().0.contains("post cm-diff: unknown option --corner"));
+        assert!(log_option("cm-diff", usage, &args(&["--log"]), None).unwrap_err().0.contains("post cm-diff: --log needs a value"));
     }
 
     #[test]

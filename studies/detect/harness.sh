@@ -36,4 +36,4 @@ cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$work/"
 
 cd "$work"
 PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.sp > run.log 2>&1
-grep -aE '^[a-z_]+ = ' run.log
+grep -aE '^[a-z0-9_]+ = ' run.log

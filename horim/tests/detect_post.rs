@@ -1,0 +1,87 @@
+// ============================================================================
+// detect_post.rs  horim post on detect bench logs, as signoff runs it
+// ============================================================================
+
+use std::path::PathBuf;
+use std::process::{Command, Output};
+
+fn run_folder(name: &str, log: &str) -> PathBuf {
+    let folder = std::env::temp_dir().join(format!("horim_detect_post_{}_{}", name, std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    std::fs::write(folder.join("run.log"), log).unwrap();
+    folder
+}
+
+/// The command as signoff runs it, with a corner it does not need
+fn post(command: &str, folder: &PathBuf) -> Output {
+    Command::new(env!("CARGO_BIN_EXE_horim")).args(["post", command]).env("SIGNOFF_DIR", folder).env("SIGNOFF_CORNER", "ss_cold").output().unwrap()
+}
+
+fn passes_with(output: &Output, text: &str) {
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    assert_eq!(String::from_utf8_lossy(&output.stdout), text);
+}
+
+fn fails_with(output: &Output, text: &str) {
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success(), "horim post passed");
+    assert!(output.stdout.is_empty(), "printed on failure: {}", String::from_utf8_lossy(&output.stdout));
+    assert!(stderr.contains(text), "expected '{}' in:\n{}", text, stderr);
+}
+
+// ---------------------------------------------------------------------------
+// Benches
+// ---------------------------------------------------------------------------
+
+#[test]
+fn detect_sweep_reads_the_run_log() {
+    // gain 0.25, 2 mV offset everywhere, 0.5 mV more at 0.85 V
+    let mut log = String::from("Circuit: detect_sweep\n");
+    for level in 0..5 {
+        for arrival in 0..3 {
+            for (step, e) in [0.0, 20.0, -20.0].iter().enumerate() {
+                let error = e + 2.0 + if level == 4 { 0.5 } else { 0.0 };
+                log.push_str(&format!("x_{}_{}_{} = {:.17e}\n", level, arrival, step, 0.25 * error / 1000.0));
+            }
+        }
+    }
+    let folder = run_folder("sweep", &log);
+    passes_with(&post("detect-sweep", &folder), "detect_gain = 0.25\ncm_sensitivity_mv = 0.5\narrival_shift_mv = 0\noffset_nominal_mv = 2\n");
+    let folder = run_folder("sweep_short", &log.replace("x_2_1_1 ", "x_2_1_1x "));
+    fails_with(&post("detect-sweep", &folder), "run.log: garbled line 'x_2_1_1x");
+}
+
+#[test]
+fn charge_load_reads_the_run_log() {
+    let mut log = String::from("Circuit: charge_load\n");
+    for period in 2..14 {
+        let charge = if period == 12 { 0.31 } else { 0.3 };
+        log.push_str(&format!("charge_diff_{:02} = {}\nhold_p_{:02} = 0.62\nhold_n_{:02} = 0.58\n", period, charge, period, period));
+    }
+    let folder = run_folder("charge", &log);
+    passes_with(&post("charge-load", &folder), "charge_spread_fc = 0.01\ncharge_step_fc = 0.01\nhold_step_mv = 0\ncharge_repeat_fc = 0\n");
+    let folder = run_folder("charge_short", &log.replace("hold_n_09 = 0.58\n", ""));
+    fails_with(&post("charge-load", &folder), "post charge-load: ");
+    fails_with(&post("charge-load", &folder), "run.log: no line hold_n_09");
+}
+
+#[test]
+fn cm_diff_reads_the_run_log() {
+    let log = "sample_zero = 0.0006\nsample_pos = 0.0106\nsample_neg = -0.0094\nsupply_equal_ua = 140.4\nvref_equal_ua = 14.6\nsample_diff = 0.00225\nsupply_diff_ua = 140.9\n";
+    let folder = run_folder("cm", log);
+    passes_with(&post("cm-diff", &folder), "detect_gain = 0.5\ncm_diff_error_mv = 3.3\nsupply_current_ua = 140.9\nvref_current_ua = 14.6\n");
+    let folder = run_folder("cm_zero", &log.replace("sample_neg = -0.0094", "sample_neg = 0.0106"));
+    fails_with(&post("cm-diff", &folder), "detect_gain is 0 (sample_pos - sample_neg over 40 mV)");
+}
+
+#[test]
+fn a_missing_log_fails() {
+    let folder = run_folder("missing", "");
+    std::fs::remove_file(folder.join("run.log")).unwrap();
+    for command in ["detect-sweep", "charge-load", "cm-diff"] {
+        fails_with(&post(command, &folder), &format!("post {}: {}: No such file", command, folder.join("run.log").display()));
+    }
+    let output = Command::new(env!("CARGO_BIN_EXE_horim")).args(["post", "cm-diff"]).env_remove("SIGNOFF_DIR").output().unwrap();
+    fails_with(&output, "SIGNOFF_DIR is unset and no --log given");
+}
