@@ -86,8 +86,7 @@ pub struct Targets {
 }
 
 pub fn read_targets(path: &Path) -> Result<Targets, Error> {
-    let text = std::fs::read_to_string(path).map_err(|e| Error::from(format!("{}: {}", path.display(), e)))?;
-    let targets: Targets = toml::from_str(&text).map_err(|e| Error::from(format!("{}: {}", path.display(), e)))?;
+    let targets: Targets = crate::read_toml(path)?;
     if targets.output.bias_ratio == 0 || targets.reference.units == 0 || targets.limits.x_min >= targets.limits.x_max {
         return Err(format!("{}: bias ratio and reference units must be 1 or more, and x_min below x_max", path.display()).into());
     }
@@ -120,8 +119,7 @@ struct CornerList {
 
 /// The corners of a specification table, such as signoff/cm_control.limits.toml.
 pub fn read_corners(path: &Path) -> Result<Vec<Corner>, Error> {
-    let text = std::fs::read_to_string(path).map_err(|e| Error::from(format!("{}: {}", path.display(), e)))?;
-    let list: CornerList = toml::from_str(&text).map_err(|e| Error::from(format!("{}: {}", path.display(), e)))?;
+    let list: CornerList = crate::read_toml(path)?;
     if list.corner.is_empty() {
         return Err(format!("{}: no corners", path.display()).into());
     }

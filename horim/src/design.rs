@@ -110,8 +110,7 @@ impl UnitGrid {
 }
 
 pub fn read_dac(path: &Path) -> Result<DacTargets, Error> {
-    let text = std::fs::read_to_string(path).map_err(|e| Error::from(format!("{}: {}", path.display(), e)))?;
-    let targets: DacTargets = toml::from_str(&text).map_err(|e| Error::from(format!("{}: {}", path.display(), e)))?;
+    let targets: DacTargets = crate::read_toml(path)?;
     let unit = &targets.unit;
     if unit.gm_id.is_empty() || unit.lengths.is_empty() || unit.finger_widths.is_empty() || targets.switch.finger_widths.is_empty() {
         return Err(format!("{}: every candidate list needs one entry or more", path.display()).into());

@@ -204,8 +204,7 @@ pub struct Targets {
 }
 
 pub fn read_targets(path: &Path) -> Result<Targets, Error> {
-    let text = std::fs::read_to_string(path).map_err(|e| Error::from(format!("{}: {}", path.display(), e)))?;
-    let targets: Targets = toml::from_str(&text).map_err(|e| Error::from(format!("{}: {}", path.display(), e)))?;
+    let targets: Targets = crate::read_toml(path)?;
     targets.check().map_err(|e| Error::from(format!("{}: {}", path.display(), e)))?;
     Ok(targets)
 }
@@ -1589,6 +1588,13 @@ mod tests {
         judge(summaries, &targets()).unwrap_err().0
     }
 
+    // the same corner named with the summaries in both orders
+    fn named_in_either_order(mut summaries: Vec<Summary>, text: &str) {
+        assert!(error(&summaries).contains(text), "{}", error(&summaries));
+        summaries.reverse();
+        assert!(error(&summaries).contains(text), "{}", error(&summaries));
+    }
+
     #[test]
     fn a_sample_inside_every_limit_passes() {
         judge(&summaries(), &targets()).unwrap();
@@ -1611,9 +1617,7 @@ mod tests {
         let mut s = summaries();
         s[0].vout_low = 0.12;
         s[1].vout_low = 0.14;
-        assert!(error(&s).contains("detect at tt: follower XMF_* output is 0.120 V"));
-        s.reverse();
-        assert!(error(&s).contains("detect at tt: follower XMF_* output is 0.120 V"));
+        named_in_either_order(s, "detect at tt: follower XMF_* output is 0.120 V");
     }
 
     #[test]
@@ -1624,9 +1628,7 @@ mod tests {
         s[1].settle_ns = 0.551;
         assert!(error(&s).contains("detect at ss_hot: clamp XMCN_*, XMCP_* settles in 5 tau = 0.551 ns, longer than PT (0.55 ns)"));
         s[0].settle_ns = 0.6;
-        assert!(error(&s).contains("detect at tt: clamp"));
-        s.reverse();
-        assert!(error(&s).contains("detect at tt: clamp"));
+        named_in_either_order(s, "detect at tt: clamp");
     }
 
     #[test]
@@ -1659,9 +1661,7 @@ mod tests {
         let mut s = summaries();
         s[0].budget.p1 += 43.0;
         s[1].budget.p1 += 47.0;
-        assert!(error(&s).contains("detect at ss_hot: total draw 135.0 uA"));
-        s.reverse();
-        assert!(error(&s).contains("detect at ss_hot: total draw 135.0 uA"));
+        named_in_either_order(s, "detect at ss_hot: total draw 135.0 uA");
     }
 
     #[test]

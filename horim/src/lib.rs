@@ -20,6 +20,7 @@ pub mod table_check;
 pub mod tile;
 
 use std::fmt;
+use std::path::Path;
 
 #[derive(Debug)]
 pub struct Error(pub String);
@@ -42,4 +43,10 @@ impl From<&str> for Error {
     fn from(text: &str) -> Error {
         Error(text.to_string())
     }
+}
+
+/// A TOML file read into its type; errors name the file
+pub fn read_toml<T: serde::de::DeserializeOwned>(path: &Path) -> Result<T, Error> {
+    let text = std::fs::read_to_string(path).map_err(|e| Error::from(format!("{}: {}", path.display(), e)))?;
+    toml::from_str(&text).map_err(|e| Error::from(format!("{}: {}", path.display(), e)))
 }

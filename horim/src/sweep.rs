@@ -62,8 +62,7 @@ pub struct TableGrid {
 }
 
 pub fn read_grid(path: &Path) -> Result<TableGrid, Error> {
-    let text = std::fs::read_to_string(path).map_err(|e| Error::from(format!("{}: {}", path.display(), e)))?;
-    let grid: TableGrid = toml::from_str(&text).map_err(|e| Error::from(format!("{}: {}", path.display(), e)))?;
+    let grid: TableGrid = crate::read_toml(path)?;
     let mos = &grid.mos;
     for (name, axis) in [("temps", &mos.temps), ("finger_widths", &mos.finger_widths), ("lengths", &mos.lengths), ("vds", &mos.vds)] {
         if axis.is_empty() || axis.windows(2).any(|w| w[1] <= w[0]) {

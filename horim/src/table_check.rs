@@ -61,8 +61,7 @@ impl Comparison {
 }
 
 pub fn read_points(path: &Path) -> Result<(String, Vec<CheckPoint>), Error> {
-    let text = std::fs::read_to_string(path).map_err(|e| Error::from(format!("{}: {}", path.display(), e)))?;
-    let list: PointList = toml::from_str(&text).map_err(|e| Error::from(format!("{}: {}", path.display(), e)))?;
+    let list: PointList = crate::read_toml(path)?;
     if list.point.is_empty() {
         return Err(format!("{}: no points", path.display()).into());
     }

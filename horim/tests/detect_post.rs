@@ -5,10 +5,11 @@
 use std::path::PathBuf;
 use std::process::{Command, Output};
 
+mod common;
+use common::{fails_with, fresh_folder};
+
 fn run_folder(name: &str, log: &str) -> PathBuf {
-    let folder = std::env::temp_dir().join(format!("horim_detect_post_{}_{}", name, std::process::id()));
-    let _ = std::fs::remove_dir_all(&folder);
-    std::fs::create_dir_all(&folder).unwrap();
+    let folder = fresh_folder(&format!("detect_post_{}", name));
     std::fs::write(folder.join("run.log"), log).unwrap();
     folder
 }
@@ -23,12 +24,6 @@ fn passes_with(output: &Output, text: &str) {
     assert_eq!(String::from_utf8_lossy(&output.stdout), text);
 }
 
-fn fails_with(output: &Output, text: &str) {
-    let stderr = String::from_utf8_lossy(&output.stderr);
-    assert!(!output.status.success(), "horim post passed");
-    assert!(output.stdout.is_empty(), "printed on failure: {}", String::from_utf8_lossy(&output.stdout));
-    assert!(stderr.contains(text), "expected '{}' in:\n{}", text, stderr);
-}
 
 // ---------------------------------------------------------------------------
 // Benches

@@ -5,6 +5,9 @@
 use std::path::PathBuf;
 use std::process::{Command, Output};
 
+mod common;
+use common::{fails_with, fresh_folder};
+
 const CODES: usize = 64;
 
 // ---------------------------------------------------------------------------
@@ -13,9 +16,7 @@ const CODES: usize = 64;
 
 /// Fresh run.log and predictions.csv, edited
 fn run_folder(name: &str, log_edit: &dyn Fn(String) -> String, predictions_edit: &dyn Fn(String) -> String) -> PathBuf {
-    let folder = std::env::temp_dir().join(format!("horim_post_{}_{}", name, std::process::id()));
-    let _ = std::fs::remove_dir_all(&folder);
-    std::fs::create_dir_all(&folder).unwrap();
+    let folder = fresh_folder(&format!("post_{}", name));
 
     // code 21 simulated 10 % high, every other code 2 % low
     let mut log = String::from("Circuit: gm_codes\nDoing analysis at TEMP = -40.000000 and TNOM = 27.000000\n");
@@ -54,12 +55,6 @@ fn post(folder: &PathBuf, corner: Option<&str>, args: &[&str]) -> Output {
     command.output().unwrap()
 }
 
-fn fails_with(output: &Output, text: &str) {
-    let stderr = String::from_utf8_lossy(&output.stderr);
-    assert!(!output.status.success(), "horim post gm-codes passed");
-    assert!(output.stdout.is_empty(), "printed on failure: {}", String::from_utf8_lossy(&output.stdout));
-    assert!(stderr.contains(text), "expected '{}' in:\n{}", text, stderr);
-}
 
 // ---------------------------------------------------------------------------
 // Figures
