@@ -19,7 +19,7 @@ TABLES  := build/tables/sg13_lv_pmos_tt.tbl
 # Build
 # ---------------------------------------------------------------------------
 
-all: build/netlist/dac_array.spice build/netlist/detect.spice build/gds/dac_array.gds build/horim/predictions.csv build/gds/cm_adjust.gds
+all: build/netlist/dac_array.spice build/netlist/detect.spice build/netlist/error_amp.spice build/gds/dac_array.gds build/horim/predictions.csv build/gds/cm_adjust.gds
 
 # One target stands for every table that `horim tables` writes in one run.
 # The tables and sizes follow their own sources, so that a change elsewhere
@@ -27,10 +27,10 @@ all: build/netlist/dac_array.spice build/netlist/detect.spice build/gds/dac_arra
 $(TABLES): design/tables.toml horim/src/sweep.rs horim/src/spice.rs horim/src/table.rs | $(HORIM)
 	$(HORIM) tables
 
-build/horim/sizes.json build/horim/detect_report.txt build/horim/detect_predictions.csv build/horim/detect_bias.sp &: design/dac.toml design/cm_adjust.toml design/detect.toml $(TABLES) horim/src/size.rs horim/src/cm_adjust.rs horim/src/detect.rs horim/src/design.rs | $(HORIM)
+build/horim/sizes.json build/horim/detect_report.txt build/horim/detect_predictions.csv build/horim/detect_bias.sp &: design/dac.toml design/cm_adjust.toml design/detect.toml design/bias.toml design/error_amp.toml $(TABLES) horim/src/size.rs horim/src/cm_adjust.rs horim/src/detect.rs horim/src/design.rs horim/src/bias.rs horim/src/error_amp.rs | $(HORIM)
 	$(HORIM) size
 
-build/horim/predictions.csv build/horim/cm_adjust_bias.sp &: build/horim/sizes.json $(TABLES) | $(HORIM)
+build/horim/predictions.csv build/horim/cm_adjust_bias.sp &: build/horim/sizes.json design/bias.toml design/error_amp.toml $(TABLES) | $(HORIM)
 	$(HORIM) predict
 
 $(HORIM): $(SOURCES)
@@ -49,7 +49,9 @@ build/gds/cm_adjust_core.gds build/gds/cm_adjust_core.json &: cells/cm_adjust_co
 build/gds/cm_adjust.gds: build/gds/cm_adjust_core.gds build/gds/cm_adjust_core.json build/gds/dac_array.gds build/gds/dac_unit.json $(HORIM)
 	$(HORIM) compose cm-adjust
 
-build/netlist/dac_array.spice build/netlist/cm_adjust.spice build/netlist/detect.spice &: build/horim/sizes.json design/dac.toml $(HORIM)
+NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,dac_array cm_adjust detect bias error_amp track_hold))
+
+$(NETLISTS) &: build/horim/sizes.json design/dac.toml $(HORIM)
 	$(HORIM) netlist
 
 # ---------------------------------------------------------------------------

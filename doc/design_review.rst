@@ -519,3 +519,43 @@ findings are listed in the following table, most serious first.
        the fault clamp_without_pt, which now gives 1.31 fC to 1.78 fC at
        the five corners against the 1 fC row (faults stage of the run of
        doc/detect.rst, Section 7).
+
+9. Review of the amplifier's form
+=================================
+
+The error amplifier, the T/H and the bias were sized against the plan
+(Sections 4.3, 4.5 and 4.6) and changed where the stack did not fit
+(doc/error_amp.rst, Section 2). No separate reviewer read the change; the
+findings below come from the probes and the sign-off run of 2026-12-21 that
+built it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 50 45
+
+   * - No.
+     - Finding
+     - Change and cover
+   * - E1
+     - With constant-gm currents and a flat gain, the drop across loads on
+       VSS rises from 0.31 V (ss_cold) to 0.63 V (ff_hot): the follower's
+       sink is in triode at ss_cold and no cascode fits at ff_hot.
+     - Loads to a lifted node (wide NMOS diode) and NMOS bleeds; no
+       cascode, pair cut to 10 um^2 a device. Covered by HORIM's stack
+       check at VCMA +/- 60 mV and by ea_ac and ea_cin at five corners.
+   * - E2
+     - A VCMA tapped from the replica's load tracks the drop across RL but
+       not VSG: the pair and the tail run out of margin at opposite
+       corners.
+     - RK above the replica's load and a diode-connected replica pair
+       device. HORIM's VCMA is 0.11 V to 0.16 V below the bench's, so the
+       check is not yet trusted (horim:review:ea_vcma_model, tests/misses.md).
+   * - E3
+     - The follower outputs sit 0.12 V to 0.17 V below the input CM that
+       cm_adjust was sized for.
+     - Open (horim:cm_adjust:input_cm); the composition moves one of them.
+   * - E4
+     - The start-up takes 97 ns to 129 ns, and the amplifier leaks 2.3 uA
+       at ff_hot with EN low.
+     - Open (bias_start_ns, bias_pd_ua on signoff/pending).
+

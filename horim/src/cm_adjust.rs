@@ -157,12 +157,12 @@ impl Tables {
         Ok(Tables { mos, rppd })
     }
 
-    fn slice(&self, device: &str, corner: &Corner, finger_width: f64, length: f64) -> Result<Slice<'_>, Error> {
+    pub fn slice(&self, device: &str, corner: &Corner, finger_width: f64, length: f64) -> Result<Slice<'_>, Error> {
         let table = self.mos.get(&(device.to_string(), corner.process.clone())).ok_or_else(|| Error::from(format!("no {} table of {}", device, corner.process)))?;
         table.slice(corner.temp, finger_width, length)
     }
 
-    fn resistance(&self, corner: &Corner, width: f64, length: f64) -> Result<f64, Error> {
+    pub fn resistance(&self, corner: &Corner, width: f64, length: f64) -> Result<f64, Error> {
         self.rppd.get(&corner.res).ok_or_else(|| Error::from(format!("no rppd table of {}", corner.res)))?.resistance(corner.temp, width, length)
     }
 }

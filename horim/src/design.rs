@@ -74,6 +74,8 @@ pub struct Sizes {
     pub dac_unit: DacUnitSizes,
     pub cm_adjust: crate::cm_adjust::CmAdjustSizes,
     pub detect: crate::detect::DetectSizes,
+    pub bias: crate::bias::BiasSizes,
+    pub error_amp: crate::error_amp::ErrorAmpSizes,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -138,6 +140,9 @@ pub fn read_sizes(path: &Path) -> Result<Sizes, Error> {
         check_device(name, device).map_err(|e| Error::from(format!("{}: {}", path.display(), e)))?;
     }
     sizes.detect.check().map_err(|e| Error::from(format!("{}: {}", path.display(), e)))?;
+    for (name, device) in sizes.error_amp.devices() {
+        check_device(name, device).map_err(|e| Error::from(format!("{}: error_amp {}", path.display(), e)))?;
+    }
     Ok(sizes)
 }
 

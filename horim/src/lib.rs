@@ -2,12 +2,15 @@
 // lib.rs  HORIM library root
 // ============================================================================
 
+pub mod bias;
 pub mod check;
 pub mod cm_adjust;
 pub mod compose;
 pub mod design;
 pub mod detect;
 pub mod detect_post;
+pub mod ea_post;
+pub mod error_amp;
 pub mod layout;
 pub mod netlist;
 pub mod placement;

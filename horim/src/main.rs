@@ -5,12 +5,12 @@
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-use horim::{check, cm_adjust, compose, design, detect, netlist, placement, size, spice, sweep, table_check, tile, Error};
+use horim::{bias, check, cm_adjust, compose, design, detect, error_amp, netlist, placement, size, spice, sweep, table_check, tile, Error};
 
 const USAGE: &str = "usage:
   horim tables [--grid FILE] [--out DIR] [--jobs N]
-  horim size [--design FILE] [--cm-adjust FILE] [--detect FILE] [--limits FILE] [--tables DIR] [--out DIR]
-  horim predict [--design FILE] [--sizes JSON] [--limits FILE] [--tables DIR] [--out DIR]
+  horim size [--design FILE] [--cm-adjust FILE] [--detect FILE] [--bias FILE] [--error-amp FILE] [--limits FILE] [--tables DIR] [--out DIR]
+  horim predict [--design FILE] [--bias FILE] [--error-amp FILE] [--sizes JSON] [--limits FILE] [--tables DIR] [--out DIR]
   horim tile [--design FILE] [--sizes JSON] [--unit GDS] [--grid JSON] [--out GDS]
   horim netlist [--design FILE] [--sizes JSON] [--out DIR]
   horim compose cm-adjust [--design FILE] [--grid JSON] [--out GDS]
@@ -19,6 +19,7 @@ const USAGE: &str = "usage:
   horim post detect-sweep [--log FILE]
   horim post charge-load [--log FILE]
   horim post cm-diff [--log FILE]
+  horim post ea-ac [--log FILE] [--predictions FILE] [--corner NAME]
   horim check centroid GDS [--design FILE]
   horim check guard-ring GDS
   horim check tables [--points FILE] [--tables DIR]";
@@ -27,6 +28,8 @@ struct Options {
     design: PathBuf,
     cm_adjust: PathBuf,
     detect: PathBuf,
+    bias: PathBuf,
+    error_amp: PathBuf,
     limits: PathBuf,
     sizes: PathBuf,
     tables: PathBuf,
@@ -42,6 +45,8 @@ fn options(args: &[String]) -> Result<Options, Error> {
         design: PathBuf::from("design/dac.toml"),
         cm_adjust: PathBuf::from("design/cm_adjust.toml"),
         detect: PathBuf::from("design/detect.toml"),
+        bias: PathBuf::from("design/bias.toml"),
+        error_amp: PathBuf::from("design/error_amp.toml"),
         limits: PathBuf::from("signoff/cm_control.limits.toml"),
         sizes: PathBuf::from("build/horim/sizes.json"),
         tables: PathBuf::from("build/tables"),
@@ -58,6 +63,8 @@ fn options(args: &[String]) -> Result<Options, Error> {
             "--design" => options.design = PathBuf::from(value),
             "--cm-adjust" => options.cm_adjust = PathBuf::from(value),
             "--detect" => options.detect = PathBuf::from(value),
+            "--bias" => options.bias = PathBuf::from(value),
+            "--error-amp" => options.error_amp = PathBuf::from(value),
             "--limits" => options.limits = PathBuf::from(value),
             "--sizes" => options.sizes = PathBuf::from(value),
             "--tables" => options.tables = PathBuf::from(value),
@@ -111,8 +118,11 @@ fn run(args: &[String]) -> Result<String, Error> {
             let detect_report = detect::report(&detect_targets, &sizing);
             detect::judge(&sizing.summaries(&detect_targets), &detect_targets).map_err(|e| Error::from(format!("{}\n{}", detect_report, e)))?;
 
+            let (bias_sizes, amplifier, amplifier_report) = amplifier(&options, &corners, &stage_tables)?;
+            report.push_str(&format!("\n\n{}", amplifier_report));
+
             let generator = format!("written by `horim size` from {}, {} and {}", options.design.display(), options.cm_adjust.display(), options.tables.display());
-            let sizes = design::Sizes { generator, dac_unit, cm_adjust: stage, detect: sizing.sizes.clone() };
+            let sizes = design::Sizes { generator, dac_unit, cm_adjust: stage, detect: sizing.sizes.clone(), bias: bias_sizes, error_amp: amplifier };
             let out = options.out.unwrap_or_else(|| PathBuf::from("build/horim"));
             write(&out.join("sizes.json"), &(serde_json::to_string_pretty(&sizes).map_err(|e| Error::from(e.to_string()))? + "\n"))?;
             write(&out.join("size_report.txt"), &format!("{}\n", report))?;
@@ -131,8 +141,10 @@ fn run(args: &[String]) -> Result<String, Error> {
             let tables = cm_adjust::Tables::load(&options.tables, &corners)?;
             let predictions = corners.iter().map(|c| cm_adjust::predict(&sizes.cm_adjust, &targets, &sizes.dac_unit, &tables, c)).collect::<Result<Vec<_>, _>>()?;
             let generator = format!("written by `horim predict` from {} and {}", options.sizes.display(), options.tables.display());
+            let (_, amplifier_predictions) = amplifier_predictions(&options, &corners, &tables, &sizes.bias, &sizes.error_amp)?;
             let out = options.out.unwrap_or_else(|| PathBuf::from("build/horim"));
-            write(&out.join("predictions.csv"), &cm_adjust::predictions_csv(&sizes.cm_adjust, &predictions, &generator))?;
+            let rows = error_amp::predictions_rows(&amplifier_predictions);
+            write(&out.join("predictions.csv"), &(cm_adjust::predictions_csv(&sizes.cm_adjust, &predictions, &generator) + &rows))?;
             write(&out.join("cm_adjust_bias.sp"), &cm_adjust::bias_deck(&sizes.cm_adjust, &generator))?;
             let report = cm_adjust::report(&sizes.cm_adjust, &predictions);
             write(&out.join("predict_report.txt"), &report)?;
@@ -156,12 +168,11 @@ fn run(args: &[String]) -> Result<String, Error> {
             write(&out.join("dac_array.spice"), &netlist::dac_array(&sizes.dac_unit, &placement))?;
             write(&out.join("cm_adjust.spice"), &netlist::cm_adjust(&sizes.cm_adjust, &sizes.dac_unit))?;
             write(&out.join("detect.spice"), &detect::netlist(&sizes.detect))?;
-            Ok(format!(
-                "netlist: {}, {} and {}",
-                out.join("dac_array.spice").display(),
-                out.join("cm_adjust.spice").display(),
-                out.join("detect.spice").display()
-            ))
+            write(&out.join("bias.spice"), &bias::netlist(&sizes.bias))?;
+            write(&out.join("error_amp.spice"), &error_amp::netlist(&sizes.error_amp))?;
+            write(&out.join("track_hold.spice"), &error_amp::track_hold_netlist(&sizes.error_amp.track_hold))?;
+            let names: Vec<String> = ["dac_array", "cm_adjust", "detect", "bias", "error_amp", "track_hold"].iter().map(|n| out.join(format!("{}.spice", n)).display().to_string()).collect();
+            Ok(format!("netlist: {}", names.join(", ")))
         }
         ["compose", "cm-adjust"] => {
             let options = options(&args[2..])?;
@@ -200,8 +211,49 @@ fn run(args: &[String]) -> Result<String, Error> {
         ["post", "detect-sweep"] => horim::detect_post::detect_sweep(&args[2..]),
         ["post", "charge-load"] => horim::detect_post::charge_load(&args[2..]),
         ["post", "cm-diff"] => horim::detect_post::cm_diff(&args[2..]),
+        ["post", "ea-ac"] => horim::ea_post::ea_ac(&args[2..]),
         _ => Err(USAGE.into()),
     }
+}
+
+/// The bias and the amplifier: sized at tt, judged at every corner
+fn amplifier(options: &Options, corners: &[cm_adjust::Corner], tables: &cm_adjust::Tables) -> Result<(bias::BiasSizes, error_amp::ErrorAmpSizes, String), Error> {
+    let bias_targets = bias::read_targets(&options.bias)?;
+    let targets = error_amp::read_targets(&options.error_amp)?;
+    let bias_sizes = bias::size(&bias_targets, tables)?;
+    let nominal = bias::at_corner(&bias_sizes, &bias_targets, tables, &cm_adjust::nominal())?;
+    let sizes = error_amp::size(&targets, tables, &nominal)?;
+    let (bias_corners, predictions) = amplifier_predictions(options, corners, tables, &bias_sizes, &sizes)?;
+    let report = format!("{}\n{}", bias::report(&bias_sizes, &bias_corners), error_amp::report(&sizes, &predictions));
+    for c in &bias_corners {
+        bias::judge(c, &bias_targets.limits).map_err(|e| Error::from(format!("{}\n{}", report, e)))?;
+    }
+    for p in &predictions {
+        error_amp::judge(p, &targets.limits).map_err(|e| Error::from(format!("{}\n{}", report, e)))?;
+    }
+    Ok((bias_sizes, sizes, report))
+}
+
+fn amplifier_predictions(
+    options: &Options,
+    corners: &[cm_adjust::Corner],
+    tables: &cm_adjust::Tables,
+    bias_sizes: &bias::BiasSizes,
+    sizes: &error_amp::ErrorAmpSizes,
+) -> Result<(Vec<bias::CornerBias>, Vec<error_amp::CornerPrediction>), Error> {
+    let bias_targets = bias::read_targets(&options.bias)?;
+    let targets = error_amp::read_targets(&options.error_amp)?;
+    let kit = spice::Kit::find("ihp-sg13g2")?;
+    let pmos = size::Mismatch::from_kit(&kit)?;
+    let nmos_vt = kit.mismatch_parameter("sg13g2_moslv_mismatch.lib", "sg13g2_lv_nmos_delvto_mm")?;
+    let mut bias_corners = Vec::new();
+    let mut predictions = Vec::new();
+    for corner in corners {
+        let at = bias::at_corner(bias_sizes, &bias_targets, tables, corner)?;
+        predictions.push(error_amp::predict(sizes, &targets, tables, &at, &pmos, nmos_vt)?);
+        bias_corners.push(at);
+    }
+    Ok((bias_corners, predictions))
 }
 
 fn write(path: &Path, text: &str) -> Result<(), Error> {

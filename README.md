@@ -46,8 +46,8 @@ machine, which runs the kit's KLayout DRC, Magic and netgen LVS, extraction
 and ngspice. Only a last line of SIGNOFF PASS from `signoff run` is signed
 off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The committed schematics netlist/dac_array.spice, netlist/cm_adjust.spice
-and netlist/detect.spice are written by
+The committed schematics in netlist/ (dac_array, cm_adjust, detect, bias,
+error_amp and track_hold) are written by
 `target/release/horim netlist --out netlist` and must equal the ones that
 `make` builds. The tables (about 160 MB) are built on every machine and
 never committed; doc/tables.rst describes them.
