@@ -23,7 +23,7 @@ vdac  IBDAC 0 0.6
 vout  IBOUT 0 0.6
 xb    VDD 0 EN IBEA IBDET IBDAC IBOUT bias
 
-xea   VDD 0 VCMA VCMA OUTP OUTN VCMA IBEA error_amp
+xea   VDD 0 EN VCMA VCMA OUTP OUTN VCMA IBEA error_amp
 
 * ----------------------------------------------------------------------------
 * Power-down current and start-up
@@ -42,6 +42,15 @@ else
 end
 let pd_current_ua = -1e6 * supply_pd
 print pd_current_ua
+
+* A bias that never starts settles too, at zero: the final current must be
+* that of a running core (2 uA at tt, 1.3 uA to 3.3 uA over the corners).
+let detector_ua = 1e6 * detector_final
+print detector_ua
+if detector_ua < 0.5
+  echo Error: the bias did not start, IBDET carries $&detector_ua uA
+  quit 1
+end
 
 * The current stays within 1 % of its final value from the last time its
 * error crosses the band. At 200 ns it must be inside the band, or the

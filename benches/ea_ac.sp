@@ -18,7 +18,7 @@ xb    VDD 0 EN IBEA IBDET IBDAC IBOUT bias
 
 vinp  INP   VCMA dc 0 ac 0.5
 vinn  INN   VCMA dc 0 ac -0.5
-xea   VDD 0 INP INN OUTP OUTN VCMA IBEA error_amp
+xea   VDD 0 EN INP INN OUTP OUTN VCMA IBEA error_amp
 
 * ----------------------------------------------------------------------------
 * Load of track_hold, tracking, and cm_adjust at code 63
@@ -44,10 +44,11 @@ print vcma_v
 
 * first point at 1 kHz
 ac dec 10 1k 100meg
-let gain_curve = mag((v(outp) - v(outn)) / (v(inp) - v(inn)))
+* signed: the real part at 1 kHz, negative for an inverting amplifier
+let gain_curve = real((v(outp) - v(outn)) / (v(inp) - v(inn)))
 meas ac gain find gain_curve at=1k
 if length(gain) = 1
-  let gain_db = 20 * log10(gain)
+  let gain_db = 20 * log10(abs(gain))
   print gain
   print gain_db
 else

@@ -18,7 +18,7 @@ xb    VDD 0 EN IBEA IBDET IBDAC IBOUT bias
 
 vinp  INP   VCMA dc 0 ac 0.5
 vinn  INN   VCMA dc 0 ac -0.5
-xea   VDD 0 INP INN OUTP OUTN VCMA IBEA error_amp
+xea   VDD 0 EN INP INN OUTP OUTN VCMA IBEA error_amp
 
 * ----------------------------------------------------------------------------
 * Load of track_hold, tracking, and cm_adjust at code 63

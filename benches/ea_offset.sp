@@ -21,7 +21,7 @@ xb    VDD 0 EN IBEA IBDET IBDAC IBOUT bias
 vdiff DIFF  0 0
 einp  INP   VCMA DIFF 0 0.5
 einn  INN   VCMA DIFF 0 -0.5
-xea   VDD 0 INP INN OUTP OUTN VCMA IBEA error_amp
+xea   VDD 0 EN INP INN OUTP OUTN VCMA IBEA error_amp
 
 * ----------------------------------------------------------------------------
 * Load of track_hold, tracking, and cm_adjust at code 63

@@ -32,7 +32,7 @@ einn  INN   VCMA DIFF 0 -0.5
 * Amplifier, track_hold and cm_adjust at code 63
 * ----------------------------------------------------------------------------
 
-xea   VDD 0 INP INN OUTP OUTN VCMA IBEA error_amp
+xea   VDD 0 EN INP INN OUTP OUTN VCMA IBEA error_amp
 xth   VDD 0 P2 OUTP OUTN HOLDP HOLDN track_hold
 vvff  VFF   0 0.55
 xcm   VDD 0 HOLDP HOLDN VFF 0 0 0 0 0 0 IBDAC IBOUT cm_adjust

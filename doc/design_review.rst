@@ -525,9 +525,8 @@ findings are listed in the following table, most serious first.
 
 The error amplifier, the T/H and the bias were sized against the plan
 (Sections 4.3, 4.5 and 4.6) and changed where the stack did not fit
-(doc/error_amp.rst, Section 2). No separate reviewer read the change; the
-findings below come from the probes and the sign-off run of 2026-12-21 that
-built it.
+(doc/error_amp.rst, Section 2). The first table lists the changes with the
+runs that cover them.
 
 .. list-table::
    :header-rows: 1
@@ -540,22 +539,83 @@ built it.
      - With constant-gm currents and a flat gain, the drop across loads on
        VSS rises from 0.31 V (ss_cold) to 0.63 V (ff_hot): the follower's
        sink is in triode at ss_cold and no cascode fits at ff_hot.
-     - Loads to a lifted node (wide NMOS diode) and NMOS bleeds; no
-       cascode, pair cut to 10 um^2 a device. Covered by HORIM's stack
-       check at VCMA +/- 60 mV and by ea_ac and ea_cin at five corners.
+     - Loads to a lifted node (wide NMOS diode) and degenerated NMOS
+       bleeds; no cascode. HORIM's stack check at VCMA +/- 60 mV (62 mV
+       worst) and ea_ac at five corners.
    * - E2
      - A VCMA tapped from the replica's load tracks the drop across RL but
        not VSG: the pair and the tail run out of margin at opposite
        corners.
      - RK above the replica's load and a diode-connected replica pair
-       device. HORIM's VCMA is 0.11 V to 0.16 V below the bench's, so the
-       check is not yet trusted (horim:review:ea_vcma_model, tests/misses.md).
+       device; HORIM's VCMA agrees with ea_ac within 16 mV at every corner.
    * - E3
-     - The follower outputs sit 0.12 V to 0.17 V below the input CM that
-       cm_adjust was sized for.
-     - Open (horim:cm_adjust:input_cm); the composition moves one of them.
+     - A 10 um^2 pair meets the 70 fF row and misses the offset row, on
+       which the fault ea_input_wide depends.
+     - Pair of 24 um^2; ea_cin_ff stays on pending with its figures.
    * - E4
-     - The start-up takes 97 ns to 129 ns, and the amplifier leaks 2.3 uA
-       at ff_hot with EN low.
-     - Open (bias_start_ns, bias_pd_ua on signoff/pending).
+     - The bias core at 2 uA settled 100 ns to 116 ns after EN; its
+       small-signal time constant was 25 ns.
+     - Core at 4 uA with 0.5 um devices and SU held high in power-down;
+       bias_start at five corners.
 
+A reviewer then read the three cells, their benches and the sizing report,
+and probed them with ngspice at tt and the corners named below, on the
+netlists before the bias core change of E4 (2026-12-21). The findings are
+listed in the following table, most serious first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 50 45
+
+   * - No.
+     - Finding
+     - Change and cover
+   * - F1
+     - VCMA settles within 1 % 628 ns after EN at tt and 672 ns at
+       ss_cold, the differential output 388 ns and 450 ns: the 150 ns
+       wake-up row cannot be met.
+     - Open (horim:review:vcma_impedance); VCMA needs a low-impedance
+       source and a smaller capacitor.
+   * - F2
+     - The bias currents settled 100 ns to 116 ns after EN, after a kick to
+       20 times the final current; an EN glitch of 0.25 ns repeats it.
+     - Core change E4 (bias_start at five corners). The glitch case is not
+       benched.
+   * - F3
+     - VCMA is a node of 228 kOhm to 313 kOhm (RK and RR behind the replica
+       device). With 27.5 fF flying capacitors and 6 fF of assumed plate
+       parasitics, the reset kicks lifted VCMA from 0.347 V to 0.445 V at
+       tt and left X 133 mV above the replica level.
+     - Open (horim:review:vcma_impedance); the benches ride the inputs on
+       VCMA through ideal sources and cannot see it.
+   * - F4
+     - EN low draws 1.75 uA at ff_hot and 0.215 uA at ss_hot: MN2 and the
+       start-up sense device leak against the pull-ups of NX and SU, and
+       the amplifier's feed, followers and tail leak.
+     - Open (bias_pd_ua on pending); footers on those branches.
+   * - F5
+     - The follower outputs sit 0.12 V to 0.22 V below the input CM of
+       cm_adjust's sizing; its M2 margin falls to -35 mV to +8 mV and Gm(0)
+       by 8 % to 15 %, which gm_codes cannot see.
+     - Open (horim:cm_adjust:input_cm).
+   * - F6
+     - The NMOS mirror outputs of the bias run 24 % to 37 % high (DIBL at
+       0.6 V to 0.9 V against 0.26 V on MN1); with the real bias Gm(0) at
+       tt is 19 % above HORIM's prediction.
+     - Open (horim:cm_adjust:bias); IBEA is now read at its own drain by
+       HORIM.
+   * - F7
+     - error_amp draws 29.4 uA at tt and 47.8 uA at ff_hot against 24 uA
+       and 35 uA; with cm_adjust at code 63 and the plan's detect line the
+       block comes to about 332 uA at ff_hot, over the 300 uA target.
+     - Open (horim:review:supply_budget).
+   * - F8
+     - bias_start timed a bias that never started (47 ns) and ea_ac took
+       the magnitude of the gain, so neither could fail on a dead bias or a
+       lost inversion.
+     - bias_start fails below 0.5 uA of final current; ea_ac prints the
+       signed gain, which HORIM predicts negative.
+   * - F9
+     - The lift diode sits at 41 mV (ff_hot) and 114 mV (ss_hot), below
+       saturation, so VL there is set by leakage-level currents.
+     - Accepted: the output CM holds at 0.47 V to 0.53 V; part of F1.

@@ -1,20 +1,26 @@
 * error_amp.spice  written by `horim netlist` from build/horim/sizes.json; do not edit
 
-.subckt error_amp VDD VSS INP INN OUTP OUTN VCMA IBIAS
+.subckt error_amp VDD VSS EN INP INN OUTP OUTN VCMA IBIAS
 * bias mirrors
 XMNB IBIAS IBIAS VSS VSS sg13_lv_nmos w=10u l=4u ng=5 m=1
 XMNP PB IBIAS VSS VSS sg13_lv_nmos w=10u l=4u ng=5 m=1
 XMPB PB PB VDD VDD sg13_lv_pmos w=32u l=0.5u ng=8 m=1
 XMT TAIL PB VDD VDD sg13_lv_pmos w=32u l=0.5u ng=8 m=4
 * pair, n-well on the tail
-XM1 DP INP TAIL TAIL sg13_lv_pmos w=10u l=1u ng=5 m=1
-XM2 DN INN TAIL TAIL sg13_lv_pmos w=10u l=1u ng=5 m=1
+XM1 DP INP TAIL TAIL sg13_lv_pmos w=12u l=2u ng=6 m=1
+XM2 DN INN TAIL TAIL sg13_lv_pmos w=12u l=2u ng=6 m=1
 * loads to the lifted node, and bleeds
-XRL1 DP VL VSS rppd w=0.5u l=448.63u b=0
-XRL2 DN VL VSS rppd w=0.5u l=448.63u b=0
+XRL1 DP VL VSS rppd w=0.5u l=394.25u b=0
+XRL2 DN VL VSS rppd w=0.5u l=394.25u b=0
 XMD VL VL VSS VSS sg13_lv_nmos w=80u l=0.5u ng=40 m=2
-XMBL1 DP IBIAS VSS VSS sg13_lv_nmos w=14u l=4u ng=7 m=1
-XMBL2 DN IBIAS VSS VSS sg13_lv_nmos w=14u l=4u ng=7 m=1
+XMBL1 DP BB SB1 VSS sg13_lv_nmos w=14u l=4u ng=7 m=1
+XRB1 SB1 VSS VSS rppd w=0.5u l=55.2u b=0
+XMBL2 DN BB SB2 VSS sg13_lv_nmos w=14u l=4u ng=7 m=1
+XRB2 SB2 VSS VSS rppd w=0.5u l=55.2u b=0
+* bleed reference, degenerated like the bleeds
+XMPBB BB PB VDD VDD sg13_lv_pmos w=32u l=0.5u ng=8 m=1
+XMBB BB BB SBB VSS sg13_lv_nmos w=10u l=4u ng=5 m=1
+XRBB SBB VSS VSS rppd w=0.5u l=70.57u b=0
 * level shifters
 XMF1 VDD DP OUTP VSS sg13_lv_nmos w=16u l=0.5u ng=8 m=1
 XMS1 OUTP IBIAS VSS VSS sg13_lv_nmos w=20u l=4u ng=10 m=1
@@ -22,10 +28,17 @@ XMF2 VDD DN OUTN VSS sg13_lv_nmos w=16u l=0.5u ng=8 m=1
 XMS2 OUTN IBIAS VSS VSS sg13_lv_nmos w=20u l=4u ng=10 m=1
 * VCMA replica
 XMTR TR PB VDD VDD sg13_lv_pmos w=32u l=0.5u ng=8 m=2
-XRK TR DR VSS rppd w=0.5u l=344.98u b=0
-XRR DR VLR VSS rppd w=0.5u l=448.63u b=0
+XRK TR DR VSS rppd w=0.5u l=303.24u b=0
+XRR DR VLR VSS rppd w=0.5u l=394.25u b=0
 XMDR VLR VLR VSS VSS sg13_lv_nmos w=80u l=0.5u ng=40 m=1
-XMR VCMA VCMA TR TR sg13_lv_pmos w=10u l=1u ng=5 m=1
-XMBLR VCMA IBIAS VSS VSS sg13_lv_nmos w=14u l=4u ng=7 m=1
+XMR VCMA VCMA TR TR sg13_lv_pmos w=12u l=2u ng=6 m=1
+XMBLR VCMA BB SBR VSS sg13_lv_nmos w=14u l=4u ng=7 m=1
+XRBR SBR VSS VSS rppd w=0.5u l=55.2u b=0
 XCD VCMA VSS cap_cmim w=20u l=20u
+* power-down: PB to VDD, the NMOS bias line to VSS
+XMENN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMENP ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMPDP PB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMPDN IBIAS ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMPDB BB ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 .ends error_amp

@@ -14,6 +14,9 @@ use crate::Error;
 const NMOS: &str = "sg13_lv_nmos";
 const PMOS: &str = "sg13_lv_pmos";
 
+// error_amp's IBIAS level, the drain of the IBEA mirror
+const EA_DIODE: f64 = 0.3;
+
 pub const PORTS: [&str; 7] = ["VDD", "VSS", "EN", "IBEA", "IBDET", "IBDAC", "IBOUT"];
 
 // ---------------------------------------------------------------------------
@@ -107,6 +110,8 @@ pub struct BiasSizes {
     pub rb: crate::cm_adjust::Resistor,
     pub rb_ohm: f64,
     pub current_ua: f64,
+    pub error_amp: Device,
+    pub detect: Device,
     pub dac: Device,
     pub vff: Device,
     pub startup: Startup,
@@ -116,8 +121,9 @@ impl BiasSizes {
     /// Output currents at tt 27 C, by port, from the finger ratios
     pub fn nominal_outputs(&self) -> [(&'static str, f64); 4] {
         let unit = self.current_ua;
-        let ratio = |d: &Device| unit * d.ng as f64 / self.mn1.ng as f64;
-        [("IBEA", unit), ("IBDET", unit), ("IBDAC", ratio(&self.dac)), ("IBOUT", ratio(&self.vff))]
+        let pmos = |d: &Device| unit * d.ng as f64 / self.mp.ng as f64;
+        let nmos = |d: &Device| unit * d.ng as f64 / self.mn1.ng as f64;
+        [("IBEA", pmos(&self.error_amp)), ("IBDET", pmos(&self.detect)), ("IBDAC", nmos(&self.dac)), ("IBOUT", nmos(&self.vff))]
     }
 }
 
@@ -130,9 +136,17 @@ fn diode_vgs(slice: &crate::table::Slice, fingers: u32, current: f64, vsb: f64) 
     Ok(vgs)
 }
 
-/// The core's loop at one unit current: VGS1 - VGS2 - I RB, with MN2's
-/// drain one PMOS diode below VDD and its bulk on VSS.
-fn loop_error(tables: &Tables, corner: &Corner, targets: &CoreTargets, current: f64, rb: f64) -> Result<f64, Error> {
+/// The core at one unit current: MN1 and MP as diodes, MN2 with its drain
+/// one PMOS diode below VDD and its bulk on VSS.
+struct CorePoint {
+    vgs1: f64,
+    vsg: f64,
+    vgs2: f64,
+    vds2: f64,
+    source: f64,
+}
+
+fn core_point(tables: &Tables, corner: &Corner, targets: &CoreTargets, current: f64, rb: f64) -> Result<CorePoint, Error> {
     let nmos = tables.slice(NMOS, corner, targets.nmos.finger_width, targets.nmos.l)?;
     let pmos = tables.slice(PMOS, corner, targets.pmos.finger_width, targets.pmos.l)?;
     let vgs1 = diode_vgs(&nmos, targets.nmos.fingers, current, 0.0)?;
@@ -140,7 +154,13 @@ fn loop_error(tables: &Tables, corner: &Corner, targets: &CoreTargets, current: 
     let source = current * rb;
     let vds2 = (VDD - vsg - source).max(nmos.table.vds[0]);
     let vgs2 = nmos.vgs_for_id(current / (targets.ratio * targets.nmos.fingers) as f64, vds2, source)?;
-    Ok(vgs1 - vgs2 - source)
+    Ok(CorePoint { vgs1, vsg, vgs2, vds2, source })
+}
+
+/// The core's loop: VGS1 - VGS2 - I RB, zero at the operating point
+fn loop_error(tables: &Tables, corner: &Corner, targets: &CoreTargets, current: f64, rb: f64) -> Result<f64, Error> {
+    let point = core_point(tables, corner, targets, current, rb)?;
+    Ok(point.vgs1 - point.vgs2 - point.source)
 }
 
 /// RB for the unit current at tt 27 C, and its rppd length
@@ -164,6 +184,7 @@ pub fn size(targets: &Targets, tables: &Tables) -> Result<BiasSizes, Error> {
     let rb_ohm = tables.resistance(&corner, resistor.w, resistor.l)?;
 
     let share = |ua: f64| ((ua / core.current_ua * core.nmos.fingers as f64).round() as u32).max(1);
+    let copy = |ua: f64| ((ua / core.current_ua * core.pmos.fingers as f64).round() as u32).max(1);
     let sizes = BiasSizes {
         mn1: core.nmos.device(core.nmos.fingers),
         mn2: core.nmos.device(core.ratio * core.nmos.fingers),
@@ -171,11 +192,13 @@ pub fn size(targets: &Targets, tables: &Tables) -> Result<BiasSizes, Error> {
         rb: resistor,
         rb_ohm: (rb_ohm * 10.0).round() / 10.0,
         current_ua: core.current_ua,
+        error_amp: core.pmos.device(copy(targets.outputs.error_amp_ua)),
+        detect: core.pmos.device(copy(targets.outputs.detect_ua)),
         dac: core.nmos.device(share(targets.outputs.dac_ua)),
         vff: core.nmos.device(share(targets.outputs.vff_ua)),
         startup: targets.startup.clone(),
     };
-    for (name, device) in [("MN1", &sizes.mn1), ("MN2", &sizes.mn2), ("MP", &sizes.mp), ("IBDAC mirror", &sizes.dac), ("IBOUT mirror", &sizes.vff)] {
+    for (name, device) in [("MN1", &sizes.mn1), ("MN2", &sizes.mn2), ("MP", &sizes.mp), ("IBEA mirror", &sizes.error_amp), ("IBDET mirror", &sizes.detect), ("IBDAC mirror", &sizes.dac), ("IBOUT mirror", &sizes.vff)] {
         check_device(name, device).map_err(|e| Error::from(format!("bias: {}", e)))?;
     }
     Ok(sizes)
@@ -190,6 +213,8 @@ pub struct CornerBias {
     pub corner: Corner,
     pub rb: f64,
     pub current: f64,
+    /// current into error_amp's IBIAS, the unit scaled by the mirror
+    pub error_amp_current: f64,
     pub vgs1: f64,
     pub vsg: f64,
     /// MN2's VDS above its VDsat
@@ -214,15 +239,16 @@ pub fn at_corner(sizes: &BiasSizes, targets: &Targets, tables: &Tables, corner: 
         }
     }
     let current = 0.5 * (low + high);
+    let point = core_point(tables, corner, core, current, rb)?;
     let nmos = tables.slice(NMOS, corner, core.nmos.finger_width, core.nmos.l)?;
+    let (vgs1, vsg) = (point.vgs1, point.vsg);
+    let (vds2, source) = (point.vds2, point.source);
+    let vdsat = nmos.at(point.vgs2, vds2, source)?.vdss;
+    // IBEA runs into error_amp's NMOS diode, about 0.3 V, far from MP's own
+    // VSD, so it is read at that drain rather than taken as a finger ratio
     let pmos = tables.slice(PMOS, corner, core.pmos.finger_width, core.pmos.l)?;
-    let vgs1 = diode_vgs(&nmos, core.nmos.fingers, current, 0.0)?;
-    let vsg = diode_vgs(&pmos, core.pmos.fingers, current, 0.0)?;
-    let source = current * rb;
-    let vds2 = (VDD - vsg - source).max(nmos.table.vds[0]);
-    let vgs2 = nmos.vgs_for_id(current / (core.ratio * core.nmos.fingers) as f64, vds2, source)?;
-    let vdsat = nmos.at(vgs2, vds2, source)?.vdss;
-    Ok(CornerBias { corner: corner.clone(), rb, current, vgs1, vsg, mn2_margin: vds2 - vdsat })
+    let error_amp_current = pmos.at(vsg, VDD - EA_DIODE, 0.0)?.id * sizes.error_amp.ng as f64;
+    Ok(CornerBias { corner: corner.clone(), rb, current, error_amp_current, vgs1, vsg, mn2_margin: vds2 - vdsat })
 }
 
 pub fn judge(bias: &CornerBias, limits: &Limits) -> Result<(), Error> {
@@ -240,7 +266,7 @@ pub fn judge(bias: &CornerBias, limits: &Limits) -> Result<(), Error> {
 
 pub fn report(sizes: &BiasSizes, corners: &[CornerBias]) -> String {
     let mut text = String::from("bias sizes at tt 27 C\n");
-    for (name, d) in [("MN1 diode", &sizes.mn1), ("MN2", &sizes.mn2), ("MP units", &sizes.mp), ("IBDAC mirror", &sizes.dac), ("IBOUT mirror", &sizes.vff)] {
+    for (name, d) in [("MN1 diode", &sizes.mn1), ("MN2", &sizes.mn2), ("MP units", &sizes.mp), ("IBEA mirror", &sizes.error_amp), ("IBDET mirror", &sizes.detect), ("IBDAC mirror", &sizes.dac), ("IBOUT mirror", &sizes.vff)] {
         text.push_str(&format!("  {:<15} w={}u l={}u ng={}\n", name, d.w, d.l, d.ng));
     }
     text.push_str(&format!("  RB              rppd w={}u l={}u, {:.1} Ohm\n", sizes.rb.w, sizes.rb.l, sizes.rb_ohm));
@@ -281,19 +307,23 @@ pub fn netlist(sizes: &BiasSizes) -> String {
     text += &p("XMP1", "NX", "NX", "VDD", &sizes.mp);
     text += &p("XMP2", "NB", "NX", "VDD", &sizes.mp);
 
+    // SU is held high while EN is low, so that the kick starts with EN and
+    // does not wait for the weak pull-up; the kick's own switch keeps it
+    // off NX until then.
     text.push_str("* start-up\n");
-    text += &p("XMSU1", "SU", "ENB", "VDD", &startup.pullup);
+    text += &p("XMSU1", "SU", "VSS", "VDD", &startup.pullup);
     text += &n("XMSU2", "SU", "NB", "VSS", &startup.sense);
-    text += &n("XMSU3", "NX", "SU", "VSS", &startup.kick);
+    text += &n("XMSU3", "NX", "SU", "SK", &startup.kick);
+    text += &n("XMSU4", "SK", "EN", "VSS", &startup.switch);
 
-    text.push_str("* power-down: gates to their rails, start-up held off\n");
+    text.push_str("* power-down: gates to their rails, start-up armed\n");
     text += &p("XMPD1", "NX", "EN", "VDD", &startup.switch);
     text += &n("XMPD2", "NB", "ENB", "VSS", &startup.switch);
-    text += &n("XMPD3", "SU", "ENB", "VSS", &startup.switch);
+    text += &p("XMPD3", "SU", "EN", "VDD", &startup.switch);
 
     text.push_str("* outputs\n");
-    text += &p("XMO1", "IBEA", "NX", "VDD", &sizes.mp);
-    text += &p("XMO2", "IBDET", "NX", "VDD", &sizes.mp);
+    text += &p("XMO1", "IBEA", "NX", "VDD", &sizes.error_amp);
+    text += &p("XMO2", "IBDET", "NX", "VDD", &sizes.detect);
     text += &n("XMO3", "IBDAC", "NB", "VSS", &sizes.dac);
     text += &n("XMO4", "IBOUT", "NB", "VSS", &sizes.vff);
     text.push_str(".ends bias\n");
@@ -309,7 +339,7 @@ mod tests {
     use super::*;
 
     fn bias(margin: f64) -> CornerBias {
-        CornerBias { corner: nominal(), rb: 30e3, current: 2e-6, vgs1: 0.4, vsg: 0.5, mn2_margin: margin }
+        CornerBias { corner: nominal(), rb: 30e3, current: 2e-6, error_amp_current: 2e-6, vgs1: 0.4, vsg: 0.5, mn2_margin: margin }
     }
 
     #[test]
@@ -343,11 +373,15 @@ mod tests {
             rb: crate::cm_adjust::Resistor { w: 1.0, l: 100.0 },
             rb_ohm: 26e3,
             current_ua: 2.0,
+            error_amp: unit.device(1),
+            detect: unit.device(2),
             dac: unit.device(14),
             vff: unit.device(13),
             startup: Startup { pullup: unit.device(1), sense: unit.device(1), kick: unit.device(1), switch: unit.device(1), inverter: gate },
         };
         let outputs = sizes.nominal_outputs();
+        assert!((outputs[0].1 - 1.0).abs() < 1e-9);
+        assert!((outputs[1].1 - 2.0).abs() < 1e-9);
         assert_eq!(outputs[2].0, "IBDAC");
         assert!((outputs[2].1 - 2.8).abs() < 1e-9);
         assert!((outputs[3].1 - 2.6).abs() < 1e-9);

@@ -2,16 +2,12 @@
 // ea_post.rs  Error amplifier gain against its prediction
 // ============================================================================
 
-use std::collections::BTreeMap;
 use std::path::PathBuf;
 
-use crate::post::{error_pct, figure_lines, log_values, read};
+use crate::post::{error_pct, figure_lines, log_values, options, read, PREDICTIONS_HEADER};
 use crate::Error;
 
 const EA_AC_USAGE: &str = "usage: horim post ea-ac [--log FILE] [--predictions FILE] [--corner NAME]";
-
-/// Same header as post.rs, which keeps its constant private
-const PREDICTIONS_HEADER: &str = "corner,quantity,code,value";
 
 // ---------------------------------------------------------------------------
 // Options
@@ -27,18 +23,7 @@ pub struct EaAcOptions {
 /// The flags first, then signoff's SIGNOFF_DIR (its run.log) and
 /// SIGNOFF_CORNER. An empty variable counts as unset.
 pub fn ea_ac_options(args: &[String], signoff_dir: Option<String>, signoff_corner: Option<String>) -> Result<EaAcOptions, Error> {
-    let mut given = BTreeMap::new();
-    let mut rest = args.iter();
-    while let Some(flag) = rest.next() {
-        let value = rest.next().ok_or_else(|| Error::from(format!("post ea-ac: {} needs a value\n{}", flag, EA_AC_USAGE)))?;
-        if !["--log", "--predictions", "--corner"].contains(&flag.as_str()) {
-            return Err(format!("post ea-ac: unknown option {}\n{}", flag, EA_AC_USAGE).into());
-        }
-        given.insert(flag.clone(), value.clone());
-    }
-
-    let log = given.remove("--log").map(PathBuf::from).or_else(|| signoff_dir.filter(|d| !d.is_empty()).map(|d| PathBuf::from(d).join("run.log")));
-    let log = log.ok_or_else(|| Error::from(format!("post ea-ac: SIGNOFF_DIR is unset and no --log given\n{}", EA_AC_USAGE)))?;
+    let (log, mut given) = options("ea-ac", EA_AC_USAGE, &["--predictions", "--corner"], args, signoff_dir)?;
     let predictions = given.remove("--predictions").map_or_else(|| PathBuf::from("build/horim/predictions.csv"), PathBuf::from);
     let corner = given.remove("--corner").or(signoff_corner.filter(|c| !c.is_empty()));
     let corner = corner.ok_or_else(|| Error::from(format!("post ea-ac: SIGNOFF_CORNER is unset and no --corner given\n{}", EA_AC_USAGE)))?;
@@ -86,8 +71,8 @@ pub fn predicted_gain(csv: &str, corner: &str) -> Result<f64, Error> {
         }
         let value = fields[3].parse::<f64>().ok().filter(|v| v.is_finite() && fields[2].is_empty());
         let value = value.ok_or_else(|| Error::from(format!("line {}: garbled row '{}'", number, line)))?;
-        if value <= 0.0 {
-            return Err(format!("line {}: predicted ea_gain at {} is {}, not above zero", number, corner, value).into());
+        if value == 0.0 {
+            return Err(format!("line {}: predicted ea_gain at {} is zero", number, corner).into());
         }
         if gain.replace(value).is_some() {
             return Err(format!("line {}: a second ea_gain at {}", number, corner).into());
@@ -325,12 +310,18 @@ mod tests {
     }
 
     #[test]
-    fn a_zero_or_negative_prediction_fails() {
-        for (row, value) in [("tt,ea_gain,,0.0", "0"), ("tt,ea_gain,,-8.0", "-8")] {
-            let bad = predictions(8.0, 10.0).replace("tt,ea_gain,,8e0", row);
-            let message = failure("not_positive", &log(9.0), &bad, "tt", "predictions.csv");
-            assert!(message.ends_with(&format!("predicted ea_gain at tt is {}, not above zero", value)), "{}", message);
-        }
+    fn a_zero_prediction_fails() {
+        let bad = predictions(8.0, 10.0).replace("tt,ea_gain,,8e0", "tt,ea_gain,,0.0");
+        let message = failure("zero", &log(9.0), &bad, "tt", "predictions.csv");
+        assert!(message.ends_with("predicted ea_gain at tt is zero"), "{}", message);
+    }
+
+    #[test]
+    fn an_inverting_prediction_is_held_to_an_inverting_gain() {
+        // the amplifier inverts: -9 against -8 is 12.5 %, +9 against -8 is 212.5 %
+        let inverting = predictions(8.0, 10.0).replace("tt,ea_gain,,8e0", "tt,ea_gain,,-8e0");
+        assert_eq!(run("inverting", Some(&log(-9.0)), Some(&inverting), "tt").0.unwrap(), "gain_model_error_pct = 12.5");
+        assert_eq!(run("not_inverting", Some(&log(9.0)), Some(&inverting), "tt").0.unwrap(), "gain_model_error_pct = 212.5");
     }
 
     #[test]

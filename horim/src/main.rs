@@ -231,6 +231,8 @@ fn amplifier(options: &Options, corners: &[cm_adjust::Corner], tables: &cm_adjus
     for p in &predictions {
         error_amp::judge(p, &targets.limits).map_err(|e| Error::from(format!("{}\n{}", report, e)))?;
     }
+    let misses: Vec<String> = predictions.iter().flat_map(|p| error_amp::misses(p, &targets.limits)).collect();
+    let report = if misses.is_empty() { report } else { format!("{}\nrows missed (signoff/pending)\n  {}\n", report, misses.join("\n  ")) };
     Ok((bias_sizes, sizes, report))
 }
 

@@ -10,7 +10,7 @@ use crate::Error;
 pub const GM_CODES: usize = 64;
 
 const GM_CODES_USAGE: &str = "usage: horim post gm-codes [--log FILE] [--predictions FILE] [--corner NAME]";
-const PREDICTIONS_HEADER: &str = "corner,quantity,code,value";
+pub(crate) const PREDICTIONS_HEADER: &str = "corner,quantity,code,value";
 
 // ---------------------------------------------------------------------------
 // Options
@@ -39,7 +39,7 @@ pub fn log_option(command: &str, usage: &str, args: &[String], signoff_dir: Opti
 }
 
 /// The log (--log, else SIGNOFF_DIR's run.log) and the other known flags
-fn options(command: &str, usage: &str, known: &[&str], args: &[String], signoff_dir: Option<String>) -> Result<(PathBuf, BTreeMap<String, String>), Error> {
+pub(crate) fn options(command: &str, usage: &str, known: &[&str], args: &[String], signoff_dir: Option<String>) -> Result<(PathBuf, BTreeMap<String, String>), Error> {
     let mut given = BTreeMap::new();
     let mut rest = args.iter();
     while let Some(flag) = rest.next() {
