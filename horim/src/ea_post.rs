@@ -4,7 +4,7 @@
 
 use std::path::PathBuf;
 
-use crate::post::{error_pct, figure_lines, log_values, options, read, PREDICTIONS_HEADER};
+use crate::post::{error_pct, figure_lines, log_values, prediction_options, read, PREDICTIONS_HEADER};
 use crate::Error;
 
 const EA_AC_USAGE: &str = "usage: horim post ea-ac [--log FILE] [--predictions FILE] [--corner NAME]";
@@ -23,10 +23,7 @@ pub struct EaAcOptions {
 /// The flags first, then signoff's SIGNOFF_DIR (its run.log) and
 /// SIGNOFF_CORNER. An empty variable counts as unset.
 pub fn ea_ac_options(args: &[String], signoff_dir: Option<String>, signoff_corner: Option<String>) -> Result<EaAcOptions, Error> {
-    let (log, mut given) = options("ea-ac", EA_AC_USAGE, &["--predictions", "--corner"], args, signoff_dir)?;
-    let predictions = given.remove("--predictions").map_or_else(|| PathBuf::from("build/horim/predictions.csv"), PathBuf::from);
-    let corner = given.remove("--corner").or(signoff_corner.filter(|c| !c.is_empty()));
-    let corner = corner.ok_or_else(|| Error::from(format!("post ea-ac: SIGNOFF_CORNER is unset and no --corner given\n{}", EA_AC_USAGE)))?;
+    let (log, predictions, corner) = prediction_options("ea-ac", EA_AC_USAGE, args, signoff_dir, signoff_corner)?;
     Ok(EaAcOptions { log, predictions, corner })
 }
 

@@ -26,11 +26,18 @@ pub struct GmCodesOptions {
 /// The flags first, then signoff's SIGNOFF_DIR (its run.log) and
 /// SIGNOFF_CORNER. An empty variable counts as unset.
 pub fn gm_codes_options(args: &[String], signoff_dir: Option<String>, signoff_corner: Option<String>) -> Result<GmCodesOptions, Error> {
-    let (log, mut given) = options("gm-codes", GM_CODES_USAGE, &["--predictions", "--corner"], args, signoff_dir)?;
+    let (log, predictions, corner) = prediction_options("gm-codes", GM_CODES_USAGE, args, signoff_dir, signoff_corner)?;
+    Ok(GmCodesOptions { log, predictions, corner })
+}
+
+/// The log, the predictions file and the corner of a post that compares a
+/// bench with HORIM's predictions
+pub(crate) fn prediction_options(command: &str, usage: &str, args: &[String], signoff_dir: Option<String>, signoff_corner: Option<String>) -> Result<(PathBuf, PathBuf, String), Error> {
+    let (log, mut given) = options(command, usage, &["--predictions", "--corner"], args, signoff_dir)?;
     let predictions = given.remove("--predictions").map_or_else(|| PathBuf::from("build/horim/predictions.csv"), PathBuf::from);
     let corner = given.remove("--corner").or(signoff_corner.filter(|c| !c.is_empty()));
-    let corner = corner.ok_or_else(|| Error::from(format!("post gm-codes: SIGNOFF_CORNER is unset and no --corner given\n{}", GM_CODES_USAGE)))?;
-    Ok(GmCodesOptions { log, predictions, corner })
+    let corner = corner.ok_or_else(|| Error::from(format!("post {}: SIGNOFF_CORNER is unset and no --corner given\n{}", command, usage)))?;
+    Ok((log, predictions, corner))
 }
 
 /// The log of a post that takes no other flag
