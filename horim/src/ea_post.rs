@@ -2,9 +2,7 @@
 // ea_post.rs  Error amplifier gain against its prediction
 // ============================================================================
 
-use std::path::PathBuf;
-
-use crate::post::{error_pct, figure_lines, log_values, prediction_options, read, PREDICTIONS_HEADER};
+use crate::post::{error_pct, figure_lines, log_values, prediction_options, prediction_rows, read, PredictionOptions};
 use crate::Error;
 
 const EA_AC_USAGE: &str = "usage: horim post ea-ac [--log FILE] [--predictions FILE] [--corner NAME]";
@@ -13,18 +11,10 @@ const EA_AC_USAGE: &str = "usage: horim post ea-ac [--log FILE] [--predictions F
 // Options
 // ---------------------------------------------------------------------------
 
-#[derive(Debug, PartialEq)]
-pub struct EaAcOptions {
-    pub log: PathBuf,
-    pub predictions: PathBuf,
-    pub corner: String,
-}
-
 /// The flags first, then signoff's SIGNOFF_DIR (its run.log) and
 /// SIGNOFF_CORNER. An empty variable counts as unset.
-pub fn ea_ac_options(args: &[String], signoff_dir: Option<String>, signoff_corner: Option<String>) -> Result<EaAcOptions, Error> {
-    let (log, predictions, corner) = prediction_options("ea-ac", EA_AC_USAGE, args, signoff_dir, signoff_corner)?;
-    Ok(EaAcOptions { log, predictions, corner })
+pub fn ea_ac_options(args: &[String], signoff_dir: Option<String>, signoff_corner: Option<String>) -> Result<PredictionOptions, Error> {
+    prediction_options("ea-ac", EA_AC_USAGE, args, signoff_dir, signoff_corner)
 }
 
 // ---------------------------------------------------------------------------
@@ -46,27 +36,9 @@ fn without_measure_reports(log: &str) -> String {
 
 /// The predicted gain (V/V) at one corner
 pub fn predicted_gain(csv: &str, corner: &str) -> Result<f64, Error> {
-    let mut rows = csv.lines().enumerate().map(|(k, l)| (k + 1, l.trim())).filter(|(_, l)| !l.is_empty() && !l.starts_with('#'));
-    match rows.next() {
-        Some((_, PREDICTIONS_HEADER)) => {}
-        Some((number, line)) => return Err(format!("line {}: header '{}', not '{}'", number, line, PREDICTIONS_HEADER).into()),
-        None => return Err(format!("no header '{}'", PREDICTIONS_HEADER).into()),
-    }
-
-    let mut corners: Vec<&str> = Vec::new();
     let mut gain = None;
-    for (number, line) in rows {
-        let fields: Vec<&str> = line.split(',').map(str::trim).collect();
-        if fields.len() != 4 {
-            return Err(format!("line {}: '{}' does not have four fields", number, line).into());
-        }
-        if !corners.contains(&fields[0]) {
-            corners.push(fields[0]);
-        }
-        if fields[0] != corner || fields[1] != "ea_gain" {
-            continue;
-        }
-        let value = fields[3].parse::<f64>().ok().filter(|v| v.is_finite() && fields[2].is_empty());
+    for (number, line, code, value) in prediction_rows(csv, corner, "ea_gain")? {
+        let value = value.parse::<f64>().ok().filter(|v| v.is_finite() && code.is_empty());
         let value = value.ok_or_else(|| Error::from(format!("line {}: garbled row '{}'", number, line)))?;
         if value == 0.0 {
             return Err(format!("line {}: predicted ea_gain at {} is zero", number, corner).into());
@@ -74,10 +46,6 @@ pub fn predicted_gain(csv: &str, corner: &str) -> Result<f64, Error> {
         if gain.replace(value).is_some() {
             return Err(format!("line {}: a second ea_gain at {}", number, corner).into());
         }
-    }
-
-    if !corners.contains(&corner) {
-        return Err(format!("no corner {} (the corners are {})", corner, corners.join(", ")).into());
     }
     gain.ok_or_else(|| Error::from(format!("no ea_gain at {}", corner)))
 }
@@ -91,7 +59,7 @@ pub fn figures(simulated: f64, predicted: f64) -> Result<String, Error> {
 }
 
 /// Both files are read and checked before the figure
-pub fn report(options: &EaAcOptions) -> Result<String, Error> {
+pub fn report(options: &PredictionOptions) -> Result<String, Error> {
     let log = read("ea-ac", &options.log)?;
     let predictions = read("ea-ac", &options.predictions)?;
     let simulated = log_gain(&log).map_err(|e| Error::from(format!("post ea-ac: {}: {}", options.log.display(), e)))?;
@@ -111,6 +79,8 @@ pub fn ea_ac(args: &[String]) -> Result<String, Error> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::post::PREDICTIONS_HEADER;
+    use std::path::PathBuf;
 
     /// As ngspice writes it: the meas report, then the prints
     fn log(gain: f64) -> String {
@@ -212,9 +182,9 @@ mod tests {
     fn options_come_from_flags_before_signoff_variables() {
         let args = |list: &[&str]| list.iter().map(|s| s.to_string()).collect::<Vec<String>>();
         let options = ea_ac_options(&[], Some("build/signoff/run3".into()), Some("ff_hot".into())).unwrap();
-        assert_eq!(options, EaAcOptions { log: PathBuf::from("build/signoff/run3/run.log"), predictions: PathBuf::from("build/horim/predictions.csv"), corner: "ff_hot".into() });
+        assert_eq!(options, PredictionOptions { log: PathBuf::from("build/signoff/run3/run.log"), predictions: PathBuf::from("build/horim/predictions.csv"), corner: "ff_hot".into() });
         let options = ea_ac_options(&args(&["--corner", "tt", "--log", "a.log", "--predictions", "p.csv"]), Some("x".into()), Some("ff_hot".into())).unwrap();
-        assert_eq!(options, EaAcOptions { log: PathBuf::from("a.log"), predictions: PathBuf::from("p.csv"), corner: "tt".into() });
+        assert_eq!(options, PredictionOptions { log: PathBuf::from("a.log"), predictions: PathBuf::from("p.csv"), corner: "tt".into() });
         assert!(ea_ac_options(&args(&["--corner"]), Some("x".into()), None).unwrap_err().0.starts_with("post ea-ac: --corner needs a value\nusage"));
         assert!(ea_ac_options(&args(&["--seed", "1"]), Some("x".into()), Some("tt".into())).unwrap_err().0.starts_with("post ea-ac: unknown option --seed\nusage"));
     }

@@ -17,7 +17,7 @@ pub(crate) const PREDICTIONS_HEADER: &str = "corner,quantity,code,value";
 // ---------------------------------------------------------------------------
 
 #[derive(Debug, PartialEq)]
-pub struct GmCodesOptions {
+pub struct PredictionOptions {
     pub log: PathBuf,
     pub predictions: PathBuf,
     pub corner: String,
@@ -25,19 +25,18 @@ pub struct GmCodesOptions {
 
 /// The flags first, then signoff's SIGNOFF_DIR (its run.log) and
 /// SIGNOFF_CORNER. An empty variable counts as unset.
-pub fn gm_codes_options(args: &[String], signoff_dir: Option<String>, signoff_corner: Option<String>) -> Result<GmCodesOptions, Error> {
-    let (log, predictions, corner) = prediction_options("gm-codes", GM_CODES_USAGE, args, signoff_dir, signoff_corner)?;
-    Ok(GmCodesOptions { log, predictions, corner })
+pub fn gm_codes_options(args: &[String], signoff_dir: Option<String>, signoff_corner: Option<String>) -> Result<PredictionOptions, Error> {
+    prediction_options("gm-codes", GM_CODES_USAGE, args, signoff_dir, signoff_corner)
 }
 
 /// The log, the predictions file and the corner of a post that compares a
 /// bench with HORIM's predictions
-pub(crate) fn prediction_options(command: &str, usage: &str, args: &[String], signoff_dir: Option<String>, signoff_corner: Option<String>) -> Result<(PathBuf, PathBuf, String), Error> {
+pub(crate) fn prediction_options(command: &str, usage: &str, args: &[String], signoff_dir: Option<String>, signoff_corner: Option<String>) -> Result<PredictionOptions, Error> {
     let (log, mut given) = options(command, usage, &["--predictions", "--corner"], args, signoff_dir)?;
     let predictions = given.remove("--predictions").map_or_else(|| PathBuf::from("build/horim/predictions.csv"), PathBuf::from);
     let corner = given.remove("--corner").or(signoff_corner.filter(|c| !c.is_empty()));
     let corner = corner.ok_or_else(|| Error::from(format!("post {}: SIGNOFF_CORNER is unset and no --corner given\n{}", command, usage)))?;
-    Ok((log, predictions, corner))
+    Ok(PredictionOptions { log, predictions, corner })
 }
 
 /// The log of a post that takes no other flag
@@ -112,8 +111,10 @@ pub fn read(command: &str, path: &Path) -> Result<String, Error> {
     std::fs::read_to_string(path).map_err(|e| Error::from(format!("post {}: {}: {}", command, path.display(), e)))
 }
 
-/// Predicted Gm by code at one corner
-pub fn predicted_gm(csv: &str, corner: &str) -> Result<Vec<f64>, Error> {
+/// Rows of one quantity at one corner of predictions.csv: line number, the
+/// row, its code and its value fields. Every row needs four fields, and the
+/// corner must appear.
+pub(crate) fn prediction_rows<'a>(csv: &'a str, corner: &str, quantity: &str) -> Result<Vec<(usize, &'a str, &'a str, &'a str)>, Error> {
     let mut rows = csv.lines().enumerate().map(|(k, l)| (k + 1, l.trim())).filter(|(_, l)| !l.is_empty() && !l.starts_with('#'));
     match rows.next() {
         Some((_, PREDICTIONS_HEADER)) => {}
@@ -122,7 +123,7 @@ pub fn predicted_gm(csv: &str, corner: &str) -> Result<Vec<f64>, Error> {
     }
 
     let mut corners: Vec<&str> = Vec::new();
-    let mut values = BTreeMap::new();
+    let mut found = Vec::new();
     for (number, line) in rows {
         let fields: Vec<&str> = line.split(',').map(str::trim).collect();
         if fields.len() != 4 {
@@ -131,11 +132,22 @@ pub fn predicted_gm(csv: &str, corner: &str) -> Result<Vec<f64>, Error> {
         if !corners.contains(&fields[0]) {
             corners.push(fields[0]);
         }
-        if fields[0] != corner || fields[1] != "gm" {
-            continue;
+        if fields[0] == corner && fields[1] == quantity {
+            found.push((number, line, fields[2], fields[3]));
         }
-        let code = fields[2].parse::<usize>().ok().filter(|&c| c < GM_CODES);
-        let value = fields[3].parse::<f64>().ok().filter(|v| v.is_finite());
+    }
+    if !corners.contains(&corner) {
+        return Err(format!("no corner {} (the corners are {})", corner, corners.join(", ")).into());
+    }
+    Ok(found)
+}
+
+/// Predicted Gm by code at one corner
+pub fn predicted_gm(csv: &str, corner: &str) -> Result<Vec<f64>, Error> {
+    let mut values = BTreeMap::new();
+    for (number, line, code, value) in prediction_rows(csv, corner, "gm")? {
+        let code = code.parse::<usize>().ok().filter(|&c| c < GM_CODES);
+        let value = value.parse::<f64>().ok().filter(|v| v.is_finite());
         let (code, value) = code.zip(value).ok_or_else(|| Error::from(format!("line {}: garbled row '{}'", number, line)))?;
         if value == 0.0 {
             return Err(format!("line {}: predicted Gm of code {} at {} is zero", number, code, corner).into());
@@ -143,10 +155,6 @@ pub fn predicted_gm(csv: &str, corner: &str) -> Result<Vec<f64>, Error> {
         if values.insert(code, value).is_some() {
             return Err(format!("line {}: a second Gm of code {} at {}", number, code, corner).into());
         }
-    }
-
-    if !corners.contains(&corner) {
-        return Err(format!("no corner {} (the corners are {})", corner, corners.join(", ")).into());
     }
     (0..GM_CODES).map(|code| values.get(&code).copied().ok_or_else(|| Error::from(format!("no Gm of code {} at {}", code, corner)))).collect()
 }
@@ -374,9 +382,9 @@ mod tests {
     fn options_come_from_flags_before_signoff_variables() {
         let args = |list: &[&str]| list.iter().map(|s| s.to_string()).collect::<Vec<String>>();
         let options = gm_codes_options(&[], Some("build/signoff/run1".into()), Some("ss_hot".into())).unwrap();
-        assert_eq!(options, GmCodesOptions { log: PathBuf::from("build/signoff/run1/run.log"), predictions: PathBuf::from("build/horim/predictions.csv"), corner: "ss_hot".into() });
+        assert_eq!(options, PredictionOptions { log: PathBuf::from("build/signoff/run1/run.log"), predictions: PathBuf::from("build/horim/predictions.csv"), corner: "ss_hot".into() });
         let options = gm_codes_options(&args(&["--corner", "tt", "--log", "a.log", "--predictions", "p.csv"]), Some("x".into()), Some("ss_hot".into())).unwrap();
-        assert_eq!(options, GmCodesOptions { log: PathBuf::from("a.log"), predictions: PathBuf::from("p.csv"), corner: "tt".into() });
+        assert_eq!(options, PredictionOptions { log: PathBuf::from("a.log"), predictions: PathBuf::from("p.csv"), corner: "tt".into() });
         assert!(gm_codes_options(&[], Some("x".into()), None).unwrap_err().0.contains("SIGNOFF_CORNER is unset"));
         assert!(gm_codes_options(&[], Some("x".into()), Some(String::new())).unwrap_err().0.contains("SIGNOFF_CORNER is unset"));
         assert!(gm_codes_options(&[], None, Some("tt".into())).unwrap_err().0.contains("SIGNOFF_DIR is unset"));
