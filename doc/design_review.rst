@@ -540,7 +540,7 @@ runs that cover them.
        VSS rises from 0.31 V (ss_cold) to 0.63 V (ff_hot): the follower's
        sink is in triode at ss_cold and no cascode fits at ff_hot.
      - Loads to a lifted node (wide NMOS diode) and degenerated NMOS
-       bleeds; no cascode. HORIM's stack check at VCMA +/- 60 mV (62 mV
+       bleeds; no cascode. HORIM's stack check at VCMA +/- 60 mV (65 mV
        worst) and ea_ac at five corners.
    * - E2
      - A VCMA tapped from the replica's load tracks the drop across RL but
@@ -594,7 +594,7 @@ listed in the following table, most serious first.
        the amplifier's feed, followers and tail leak.
      - Open (bias_pd_ua on pending); footers on those branches.
    * - F5
-     - The follower outputs sit 0.12 V to 0.22 V below the input CM of
+     - The follower outputs sit 0.19 V to 0.25 V below the input CM of
        cm_adjust's sizing; its M2 margin falls to -35 mV to +8 mV and Gm(0)
        by 8 % to 15 %, which gm_codes cannot see.
      - Open (horim:cm_adjust:input_cm).
