@@ -436,6 +436,9 @@ pub fn analyse(sizes: &ErrorAmpSizes, targets: &Targets, tables: &Tables, bias: 
         state = Some((half, bleed, load, vl, vcma, vsg, replica_source));
     }
     let (half, bleed, load, vl, vcma, vsg, replica_source) = state.unwrap();
+    if vl <= lift.table.vgs[0] {
+        return Err(format!("error_amp at {}: the lift diode carries less than its current at VGS = 0, below the table", corner.name).into());
+    }
 
     // followers
     let mut sink = mirror(sizes.sink.ng, 0.3)?;
@@ -817,6 +820,16 @@ mod tests {
 
     fn prediction() -> CornerPrediction {
         CornerPrediction { rest: state("ss_hot"), low: state("ss_hot"), high: state("ss_hot"), offset_sigma: 0.7e-3 }
+    }
+
+    #[test]
+    fn a_lift_current_below_the_grid_reads_the_bottom_and_one_above_solves() {
+        // synthetic id at VGS 0 and VDS 0.1: 1e-9 x 1.01 A
+        let table = crate::table::tests::synthetic();
+        let slice = table.slice(27.0, 1.0, 0.5).unwrap();
+        assert_eq!(lift_vgs(&slice, 1, 0.5e-9).unwrap(), 0.0);
+        let vgs = lift_vgs(&slice, 1, 64e-9).unwrap();
+        assert!(vgs > 0.5 && vgs < 0.7, "{}", vgs);
     }
 
     #[test]

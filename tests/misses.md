@@ -10,7 +10,6 @@ and why. They do not fail CI.
 | `horim check tables`, point 28 (sg13_lv_pmos ff 125 C, wf 4 um, L 4 um, VGS 0.305 V, VDS 0.15 V, VSB 0.05 V) | gm/ID 2.10 % and id/W 3.75 % off | the same |
 | `horim check tables`, point 29 (sg13_lv_nmos ss -40 C, wf 0.5 um, L 1 um, VGS 0.655 V, VDS 0.075 V, VSB 0.1 V) | id/W 5.92 % off | triode: id bends between the 0.05 V and 0.1 V grid points |
 
-
 The table misses are from the run of 2026-12-20 and are marked in
 tests/cases/tables/check_points.toml, so that the check reports them and
 fails if one of them starts to pass. Sizing keeps VDS at 0.2 V or more, or
