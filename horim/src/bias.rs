@@ -6,8 +6,8 @@ use std::path::Path;
 
 use serde::{Deserialize, Serialize};
 
-use crate::cm_adjust::{nominal, Corner, Tables, VDD};
-use crate::design::{check_device, Device};
+use crate::cm_adjust::Tables;
+use crate::device::{check_device, nominal, Corner, Device, VDD};
 use crate::netlist::mos;
 use crate::Error;
 

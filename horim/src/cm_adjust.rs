@@ -7,13 +7,13 @@ use std::path::Path;
 
 use serde::{Deserialize, Serialize};
 
-use crate::design::{check_device, DacTargets, DacUnitSizes, Device};
+use crate::design::DacTargets;
+use crate::device::{check_device, mirror_vgs, nominal, Corner, Device, VDD};
+use crate::size::DacUnitSizes;
 use crate::sweep::{rppd_path, table_path, RppdTable};
 use crate::table::{Slice, Table};
 use crate::Error;
 
-pub const VDD: f64 = 1.2;
-const NOMINAL_TEMP: f64 = 27.0;
 const CODES: u32 = 64;
 
 // ---------------------------------------------------------------------------
@@ -94,39 +94,6 @@ pub fn read_targets(path: &Path) -> Result<Targets, Error> {
 }
 
 // ---------------------------------------------------------------------------
-// Corners of the specification
-// ---------------------------------------------------------------------------
-
-#[derive(Clone, Debug, Deserialize, PartialEq)]
-pub struct Corner {
-    pub name: String,
-    pub process: String,
-    pub temp: f64,
-    #[serde(default = "typical")]
-    pub res: String,
-    #[serde(default = "typical")]
-    pub cap: String,
-}
-
-fn typical() -> String {
-    "typ".to_string()
-}
-
-#[derive(Deserialize)]
-struct CornerList {
-    corner: Vec<Corner>,
-}
-
-/// The corners of a specification table, such as signoff/cm_control.limits.toml.
-pub fn read_corners(path: &Path) -> Result<Vec<Corner>, Error> {
-    let list: CornerList = crate::read_toml(path)?;
-    if list.corner.is_empty() {
-        return Err(format!("{}: no corners", path.display()).into());
-    }
-    Ok(list.corner)
-}
-
-// ---------------------------------------------------------------------------
 // Tables by corner
 // ---------------------------------------------------------------------------
 
@@ -165,10 +132,6 @@ impl Tables {
     pub fn resistance(&self, corner: &Corner, width: f64, length: f64) -> Result<f64, Error> {
         self.rppd.get(&corner.res).ok_or_else(|| Error::from(format!("no rppd table of {}", corner.res)))?.resistance(corner.temp, width, length)
     }
-}
-
-pub fn nominal() -> Corner {
-    Corner { name: "nominal".into(), process: "tt".into(), temp: NOMINAL_TEMP, res: "typ".into(), cap: "typ".into() }
 }
 
 // ---------------------------------------------------------------------------
@@ -424,14 +387,6 @@ pub fn predict(sizes: &CmAdjustSizes, dac: &DacTargets, unit: &DacUnitSizes, tab
     Ok(CornerPrediction { corner: corner.clone(), rs, input_cm, codes })
 }
 
-fn mirror_vgs(slice: &Slice, mirror: &Device, current: f64) -> Result<f64, Error> {
-    let mut vgs: f64 = 0.5;
-    for _ in 0..20 {
-        vgs = slice.vgs_for_id(current / mirror.ng as f64, vgs.max(slice.table.vds[0]), 0.0)?;
-    }
-    Ok(vgs)
-}
-
 /// The checks of the stage at one corner: the code-63 stack (input CM, VSG
 /// of M1, the Rs drop and VDsat of the DAC unit with its switch drop) within
 /// the supply, the Gm ratio and x at code 63 within their limits.
@@ -597,17 +552,6 @@ mod tests {
         assert!(judge_default(&prediction(1.0, 1.0, 3.0, 0.49), &limits()).unwrap_err().0.contains("outside 0.5 to 1.5"));
         assert!(judge_default(&prediction(1.0, 1.0, 3.0, 1.51), &limits()).is_err());
         assert!(judge_default(&prediction(1.0, 1.0, 3.0, 1.49), &limits()).is_ok());
-    }
-
-    #[test]
-    fn corners_come_from_the_specification_table() {
-        let path = Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/../signoff/cm_control.limits.toml"));
-        let corners = read_corners(path).unwrap();
-        let names: Vec<&str> = corners.iter().map(|c| c.name.as_str()).collect();
-        assert_eq!(names, ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]);
-        assert_eq!(corners[0].res, "typ");
-        assert_eq!(corners[3], Corner { name: "ff_cold".into(), process: "ff".into(), temp: -40.0, res: "wcs".into(), cap: "bcs".into() });
-        assert!(read_corners(Path::new("no/such/limits.toml")).is_err());
     }
 
     #[test]

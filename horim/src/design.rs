@@ -6,15 +6,8 @@ use std::path::Path;
 
 use serde::Deserialize;
 
+use crate::device::Device;
 use crate::Error;
-
-#[derive(Clone, Debug, Deserialize, serde::Serialize, PartialEq)]
-#[serde(deny_unknown_fields)]
-pub struct Device {
-    pub w: f64,
-    pub l: f64,
-    pub ng: u32,
-}
 
 #[derive(Clone, Debug, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
@@ -51,31 +44,6 @@ pub struct DacTargets {
     pub unit: UnitTargets,
     pub switch: SwitchTargets,
     pub array: ArrayTargets,
-}
-
-/// The sized DAC unit, as `horim size` writes it.
-#[derive(Clone, Debug, Deserialize, serde::Serialize, PartialEq)]
-#[serde(deny_unknown_fields)]
-pub struct DacUnitSizes {
-    pub source: Device,
-    pub switch: Device,
-    pub current_ua: f64,
-    pub gm_id: f64,
-    pub sigma_pct: f64,
-    pub step_3sigma: f64,
-    pub worst_sat_margin: f64,
-    pub worst_switch_drop: f64,
-}
-
-#[derive(Clone, Debug, Deserialize, serde::Serialize)]
-#[serde(deny_unknown_fields)]
-pub struct Sizes {
-    pub generator: String,
-    pub dac_unit: DacUnitSizes,
-    pub cm_adjust: crate::cm_adjust::CmAdjustSizes,
-    pub detect: crate::detect::DetectSizes,
-    pub bias: crate::bias::BiasSizes,
-    pub error_amp: crate::error_amp::ErrorAmpSizes,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -123,29 +91,6 @@ pub fn read_dac(path: &Path) -> Result<DacTargets, Error> {
     Ok(targets)
 }
 
-/// Checks that a device can be drawn: fingers of 0.3 um or more and L of
-/// 0.13 um or more.
-pub fn check_device(name: &str, device: &Device) -> Result<(), Error> {
-    let finger = device.w / device.ng.max(1) as f64;
-    if device.ng == 0 || finger < 0.3 || device.l < 0.13 {
-        return Err(format!("{} needs ng of 1 or more, fingers of 0.3 um or more and L of 0.13 um or more", name).into());
-    }
-    Ok(())
-}
-
-pub fn read_sizes(path: &Path) -> Result<Sizes, Error> {
-    let text = std::fs::read_to_string(path).map_err(|e| Error::from(format!("{}: {}", path.display(), e)))?;
-    let sizes: Sizes = serde_json::from_str(&text).map_err(|e| Error::from(format!("{}: {}", path.display(), e)))?;
-    for (name, device) in [("source", &sizes.dac_unit.source), ("switch", &sizes.dac_unit.switch)] {
-        check_device(name, device).map_err(|e| Error::from(format!("{}: {}", path.display(), e)))?;
-    }
-    sizes.detect.check().map_err(|e| Error::from(format!("{}: {}", path.display(), e)))?;
-    for (name, device) in sizes.error_amp.devices() {
-        check_device(name, device).map_err(|e| Error::from(format!("{}: error_amp {}", path.display(), e)))?;
-    }
-    Ok(sizes)
-}
-
 pub fn read_grid(path: &Path) -> Result<UnitGrid, Error> {
     let text = std::fs::read_to_string(path).map_err(|e| Error::from(format!("{}: {}", path.display(), e)))?;
     serde_json::from_str(&text).map_err(|e| format!("{}: {}", path.display(), e).into())
@@ -154,19 +99,6 @@ pub fn read_grid(path: &Path) -> Result<UnitGrid, Error> {
 #[cfg(test)]
 mod tests {
     use super::*;
-
-    fn device(w: f64, l: f64, ng: u32) -> Device {
-        Device { w, l, ng }
-    }
-
-    #[test]
-    fn fingers_at_the_limit_pass_and_just_below_fail() {
-        assert!(check_device("source", &device(0.6, 2.0, 2)).is_ok());
-        let error = check_device("source", &device(0.58, 2.0, 2)).unwrap_err();
-        assert!(error.0.contains("fingers of 0.3 um or more"), "{}", error);
-        assert!(check_device("source", &device(2.0, 0.12, 2)).is_err());
-        assert!(check_device("source", &device(2.0, 2.0, 0)).is_err());
-    }
 
     #[test]
     fn missing_and_garbled_targets_fail() {
@@ -181,6 +113,5 @@ mod tests {
         std::fs::write(&path, text.replace("lengths         = [0.5, 1, 2, 4]", "lengths = []")).unwrap();
         assert!(read_dac(&path).unwrap_err().0.contains("candidate"));
         assert!(read_grid(Path::new("no/such/grid.json")).is_err());
-        assert!(read_sizes(Path::new("no/such/sizes.json")).is_err());
     }
 }

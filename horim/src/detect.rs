@@ -7,8 +7,7 @@ use std::path::Path;
 
 use serde::{Deserialize, Serialize};
 
-use crate::cm_adjust::{nominal, Corner, VDD};
-use crate::design::{check_device, Device};
+use crate::device::{check_device, nominal, Corner, Device, VDD};
 use crate::netlist::mos;
 use crate::sweep::table_path;
 use crate::table::{Point, Slice, Table};

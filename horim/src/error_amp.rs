@@ -7,8 +7,8 @@ use std::path::Path;
 use serde::{Deserialize, Serialize};
 
 use crate::bias::{CornerBias, Gate, Unit};
-use crate::cm_adjust::{nominal, Corner, Resistor, Tables, VDD};
-use crate::design::{check_device, Device};
+use crate::cm_adjust::{Resistor, Tables};
+use crate::device::{check_device, nominal, Corner, Device, VDD};
 use crate::netlist::mos;
 use crate::size::Mismatch;
 use crate::table::Slice;

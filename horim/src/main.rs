@@ -5,7 +5,7 @@
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-use horim::{bias, check, cm_adjust, compose, design, detect, error_amp, netlist, placement, size, spice, sweep, table_check, tile, Error};
+use horim::{bias, check, cm_adjust, compose, design, detect, device, error_amp, netlist, placement, size, sizes, spice, sweep, table_check, tile, Error};
 
 const USAGE: &str = "usage:
   horim tables [--grid FILE] [--out DIR] [--jobs N]
@@ -85,7 +85,7 @@ fn run(args: &[String]) -> Result<String, Error> {
         ["tile", ..] => {
             let options = options(&args[1..])?;
             let targets = design::read_dac(&options.design)?;
-            let sizes = design::read_sizes(&options.sizes)?;
+            let sizes = sizes::read_sizes(&options.sizes)?;
             let grid = design::read_grid(&options.grid.unwrap_or_else(|| PathBuf::from("build/gds/dac_unit.json")))?;
             let placement = placement::place(&targets.array)?;
             let array = tile::tile(&options.unit, &grid, &sizes.dac_unit, &placement)?;
@@ -102,7 +102,7 @@ fn run(args: &[String]) -> Result<String, Error> {
             let mismatch = size::Mismatch::from_kit(&kit)?;
             let (dac_unit, mut report) = size::size_dac_unit(&targets, &tables, &mismatch)?;
 
-            let corners = cm_adjust::read_corners(&options.limits)?;
+            let corners = device::read_corners(&options.limits)?;
             let stage_targets = cm_adjust::read_targets(&options.cm_adjust)?;
             let stage_tables = cm_adjust::Tables::load(&options.tables, &corners)?;
             let stage = cm_adjust::size(&stage_targets, &targets, &dac_unit, &stage_tables)?;
@@ -122,7 +122,7 @@ fn run(args: &[String]) -> Result<String, Error> {
             report.push_str(&format!("\n\n{}", amplifier_report));
 
             let generator = format!("written by `horim size` from {}, {} and {}", options.design.display(), options.cm_adjust.display(), options.tables.display());
-            let sizes = design::Sizes { generator, dac_unit, cm_adjust: stage, detect: sizing.sizes.clone(), bias: bias_sizes, error_amp: amplifier };
+            let sizes = sizes::Sizes { generator, dac_unit, cm_adjust: stage, detect: sizing.sizes.clone(), bias: bias_sizes, error_amp: amplifier };
             let out = options.out.unwrap_or_else(|| PathBuf::from("build/horim"));
             write(&out.join("sizes.json"), &(serde_json::to_string_pretty(&sizes).map_err(|e| Error::from(e.to_string()))? + "\n"))?;
             write(&out.join("size_report.txt"), &format!("{}\n", report))?;
@@ -136,8 +136,8 @@ fn run(args: &[String]) -> Result<String, Error> {
         ["predict", ..] => {
             let options = options(&args[1..])?;
             let targets = design::read_dac(&options.design)?;
-            let sizes = design::read_sizes(&options.sizes)?;
-            let corners = cm_adjust::read_corners(&options.limits)?;
+            let sizes = sizes::read_sizes(&options.sizes)?;
+            let corners = device::read_corners(&options.limits)?;
             let tables = cm_adjust::Tables::load(&options.tables, &corners)?;
             let predictions = corners.iter().map(|c| cm_adjust::predict(&sizes.cm_adjust, &targets, &sizes.dac_unit, &tables, c)).collect::<Result<Vec<_>, _>>()?;
             let generator = format!("written by `horim predict` from {} and {}", options.sizes.display(), options.tables.display());
@@ -162,7 +162,7 @@ fn run(args: &[String]) -> Result<String, Error> {
         ["netlist", ..] => {
             let options = options(&args[1..])?;
             let targets = design::read_dac(&options.design)?;
-            let sizes = design::read_sizes(&options.sizes)?;
+            let sizes = sizes::read_sizes(&options.sizes)?;
             let placement = placement::place(&targets.array)?;
             let out = options.out.unwrap_or_else(|| PathBuf::from("build/netlist"));
             write(&out.join("dac_array.spice"), &netlist::dac_array(&sizes.dac_unit, &placement))?;
@@ -217,11 +217,11 @@ fn run(args: &[String]) -> Result<String, Error> {
 }
 
 /// The bias and the amplifier: sized at tt, judged at every corner
-fn amplifier(options: &Options, corners: &[cm_adjust::Corner], tables: &cm_adjust::Tables) -> Result<(bias::BiasSizes, error_amp::ErrorAmpSizes, String), Error> {
+fn amplifier(options: &Options, corners: &[device::Corner], tables: &cm_adjust::Tables) -> Result<(bias::BiasSizes, error_amp::ErrorAmpSizes, String), Error> {
     let bias_targets = bias::read_targets(&options.bias)?;
     let targets = error_amp::read_targets(&options.error_amp)?;
     let bias_sizes = bias::size(&bias_targets, tables)?;
-    let nominal = bias::at_corner(&bias_sizes, &bias_targets, tables, &cm_adjust::nominal())?;
+    let nominal = bias::at_corner(&bias_sizes, &bias_targets, tables, &device::nominal())?;
     let sizes = error_amp::size(&targets, tables, &nominal)?;
     let (bias_corners, predictions) = amplifier_predictions(options, corners, tables, &bias_sizes, &sizes)?;
     let report = format!("{}\n{}", bias::report(&bias_sizes, &bias_corners), error_amp::report(&sizes, &predictions));
@@ -238,7 +238,7 @@ fn amplifier(options: &Options, corners: &[cm_adjust::Corner], tables: &cm_adjus
 
 fn amplifier_predictions(
     options: &Options,
-    corners: &[cm_adjust::Corner],
+    corners: &[device::Corner],
     tables: &cm_adjust::Tables,
     bias_sizes: &bias::BiasSizes,
     sizes: &error_amp::ErrorAmpSizes,

@@ -3,8 +3,9 @@
 // ============================================================================
 
 use crate::cm_adjust::CmAdjustSizes;
-use crate::design::{DacUnitSizes, Device};
+use crate::device::Device;
 use crate::placement::Placement;
+use crate::size::DacUnitSizes;
 
 pub const DAC_PORTS: [&str; 10] = ["VDD", "VSS", "VB", "OUT", "SWN0", "SWN1", "SWN2", "SWN3", "SWN4", "SWN5"];
 

@@ -4,7 +4,10 @@
 
 use std::path::Path;
 
-use crate::design::{check_device, DacTargets, DacUnitSizes, Device};
+use serde::Deserialize;
+
+use crate::design::DacTargets;
+use crate::device::{check_device, Device};
 use crate::spice::Kit;
 use crate::sweep::table_path;
 use crate::table::{Slice, Table};
@@ -88,6 +91,20 @@ impl Candidate {
     pub fn worst(&self) -> &Condition {
         self.conditions.iter().fold(&self.conditions[0], |worst, c| if c.margin() < worst.margin() { c } else { worst })
     }
+}
+
+/// The sized DAC unit, as `horim size` writes it.
+#[derive(Clone, Debug, Deserialize, serde::Serialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct DacUnitSizes {
+    pub source: Device,
+    pub switch: Device,
+    pub current_ua: f64,
+    pub gm_id: f64,
+    pub sigma_pct: f64,
+    pub step_3sigma: f64,
+    pub worst_sat_margin: f64,
+    pub worst_switch_drop: f64,
 }
 
 pub struct Tables {

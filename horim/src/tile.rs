@@ -7,9 +7,10 @@ use std::path::Path;
 
 use gds21::GdsLibrary;
 
-use crate::design::{DacUnitSizes, UnitGrid};
+use crate::design::UnitGrid;
 use crate::layout::*;
 use crate::placement::{Group, Placement};
+use crate::size::DacUnitSizes;
 use crate::Error;
 
 // ---------------------------------------------------------------------------
