@@ -35,12 +35,42 @@ following table.
    VGS            0 to 1.2 V in 10 mV steps
    =============  ==========================================
 
-A table holds 569,184 points per device and corner, each with id (the
-channel current ``ids``), gm, gds, gmb, cgg, vth and vdss of the PSP
-operating point, for one finger. A PMOS is stored in magnitudes, like an
-NMOS. The kit's cards do not scale with finger width, so a device is sized
-at a tabulated finger width with an integer number of fingers, and id, gm,
-gds, gmb and cgg scale with the finger count.
+A table holds 569,184 points per device and corner, each with eleven
+quantities of the PSP operating point for one finger. A PMOS is stored in
+magnitudes, like an NMOS. The kit's cards do not scale with finger width, so
+a device is sized at a tabulated finger width with an integer number of
+fingers, and id, gm, gds, gmb and the capacitances scale with the finger
+count. The quantities are listed in the following table, in their order in
+the file.
+
+.. table:: Table quantities
+
+   ==========  ====  ===================================================
+   Quantity    Unit  Meaning
+   ==========  ====  ===================================================
+   id          A     channel current (the PSP ``ids``)
+   gm          S     gate transconductance
+   gds         S     output conductance
+   gmb         S     bulk transconductance
+   cgg         F     intrinsic gate capacitance, without the overlaps
+   vth         V     threshold voltage
+   vdss        V     drain saturation voltage
+   cjd         F     drain junction capacitance (drain to bulk)
+   cjs         F     source junction capacitance (source to bulk)
+   cgdol       F     gate-drain overlap capacitance, fringe included
+   cgsol       F     gate-source overlap capacitance, fringe included
+   ==========  ====  ===================================================
+
+The gate of a finger therefore loads its driver with cgg + cgdol + cgsol.
+At sg13_lv_nmos tt 27 C, wf 1 um, L 0.13 um, VGS = VDS = 0.6 V and VSB = 0,
+the ac run of tests/cases/tables/capacitance_point.sp gives 1.603 fF at the
+gate, and the table gives 0.363 fF of cgg and 1.240 fF of overlap.
+
+The junction capacitances belong to a lone finger, whose drain and source
+are end diffusions 0.34 um long (z1 of the kit's subcircuit). In a device of
+several fingers the inner diffusions are 0.38 um long and shared by two
+fingers, so the finger count times cjd or cjs overstates their bottom part
+by up to 1.8 times (0.34 um of diffusion a finger against 0.19 um).
 
 A table file starts with a plain-text header, followed by the data as
 little-endian 32-bit floats. The header lines are listed below.
@@ -55,15 +85,21 @@ little-endian 32-bit floats. The header lines are listed below.
    corner        the corner of cornerMOSlv
    device        sg13_lv_nmos or sg13_lv_pmos
    fingers       1 (every value is per finger)
-   quantities    id gm gds gmb cgg vth vdss
-   units         A S S S F V V
+   quantities    id gm gds gmb cgg vth vdss cjd cjs cgdol cgsol
+   units         A S S S F V V F F F F
    temp ... vgs  the axis values
    order         temp wf l vsb vds vgs quantity, the last running fastest
    data          f32le and the number of values
    ============  ======================================================
 
-The ten MOS tables take 159 MB. The run of 2026-12-20 on this machine
-(``horim tables --jobs 5``, 8 cores) built all thirteen tables in 44 s.
+A table that lacks a quantity of this list, such as one written before the
+capacitances were added, fails to load with the missing quantities named;
+no quantity is ever read as zero.
+
+The ten MOS tables take 250 MB (25.0 MB each, 15.9 MB before the four
+capacitances). The runs of 2026-12-21 on this machine (``horim tables
+--jobs 4``, 8 cores, other work beside them) built all thirteen tables in
+100 s, against 75 s to 86 s for the seven quantities of before.
 
 The build fails with a message and a non-zero exit, and leaves no table
 behind, when the kit is missing under PDK_ROOT, when the grid names a kit
@@ -167,16 +203,18 @@ studies/tables/per_point.py writes that deck for a grid file, runs it and
 HORIM's own deck for the same grid (written first by ``horim tables --grid
 GRID --out build/study_speed/NAME/nested --jobs 1``) five times each, in
 turn, on one ngspice thread, checks that both decks return every value of
-every point, and prints the median wall times. Both runs of 2026-12-20 on
-this machine (ngspice-45, other work running beside them) are given below.
+every point, and prints the median wall times. Both decks save the eleven
+quantities of Section 1. The runs of 2026-12-21 on this machine (ngspice-45,
+other work running beside them) are given below; with the seven quantities
+of before, the runs of 2026-12-20 gave ratios of 2.6 and 4.4.
 
 .. table:: Nested sweeps against a per-point loop
 
    ===================================  ======  ========  =========  =====
    Grid                                 Points  Nested    Per point  Ratio
    ===================================  ======  ========  =========  =====
-   tests/cases/tables/subset.toml       2904    0.338 s   0.871 s    2.6
-   studies/tables/speed_grid.toml       94864   2.395 s   10.533 s   4.4
+   tests/cases/tables/subset.toml       2904    0.408 s   1.068 s    2.6
+   studies/tables/speed_grid.toml       94864   4.819 s   18.045 s   3.7
    ===================================  ======  ========  =========  =====
 
 The second grid is the tt, 27 C slice of the full grid at two VDS values.
@@ -201,3 +239,27 @@ for byte, runs the failing builds of Section 1 (a missing kit, ``nokit``, a
 corner ``xx``, an ngspice that exits 1 and a wrapper that halves the VGS
 points), and holds the gm/ID lookup on the subset to both branches, to a
 target 0.1 % above and below the peak and to values just outside the grid.
+
+Two more unit tests of the table module hold the capacitances. A table of
+the seven quantities of before fails to load with cjd, cjs, cgdol and cgsol
+named. The four capacitances of the subset at one grid point agree with the
+ngspice run of tests/cases/tables/capacitance_point.sp within 2 %, and cjd
+and cgdol with hand figures from the kit's card within 25 %, which a factor
+of 2 cannot pass. The figures are given in the following table.
+
+.. table:: Capacitance check (sg13_lv_nmos tt 27 C, wf 1 um, L 0.13 um, VGS = VDS = 0.6 V, VSB = 0)
+
+   ========  ========  ========  ==================================================
+   Quantity  ngspice   By hand   Parts by hand
+   ========  ========  ========  ==================================================
+   cjd       0.339 fF  0.336 fF  bottom 0.274, STI edge 0.036, gate edge 0.026 fF
+   cjs       0.414 fF  --        --
+   cgdol     0.607 fF  0.653 fF  overlap 0.453 fF (lov 29.4 nm), fringe 0.200 fF
+   cgsol     0.634 fF  --        --
+   ========  ========  ========  ==================================================
+
+The hand junction figure takes each zero-bias part of the card (cjorbot
+0.976 fF/um2 over 0.34 um2, cjorsti 0.0253 fF/um over 1.68 um, cjorgat
+0.030 fF/um over 1 um), each reduced by (1 + VDB / vbir) to the power p of
+its part. The hand overlap is 3.9 e0 lov / toxov over 1 um plus cfrw; at
+VGD = 0 the overlap region is partly depleted, and ngspice gives 7 % less.

@@ -459,8 +459,8 @@ impl Tables {
     }
 }
 
-/// All fingers of a device: currents, conductances and cgg are totals, and
-/// a PMOS reads in magnitudes like an NMOS.
+/// All fingers of a device: currents, conductances and capacitances are
+/// totals, and a PMOS reads in magnitudes like an NMOS.
 struct Mos<'a> {
     slice: Slice<'a>,
     fingers: f64,
@@ -475,7 +475,7 @@ impl Mos<'_> {
     fn at(&self, vgs: f64, vds: f64, vsb: f64) -> Result<Point, Error> {
         let p = self.slice.at(vgs, vds, vsb)?;
         let k = self.fingers;
-        Ok(Point { id: p.id * k, gm: p.gm * k, gds: p.gds * k, gmb: p.gmb * k, cgg: p.cgg * k, ..p })
+        Ok(Point { id: p.id * k, gm: p.gm * k, gds: p.gds * k, gmb: p.gmb * k, cgg: p.cgg * k, cjd: p.cjd * k, cjs: p.cjs * k, cgdol: p.cgdol * k, cgsol: p.cgsol * k, ..p })
     }
 
     fn vgs_for(&self, id: f64, vds: f64, vsb: f64) -> Result<f64, Error> {
@@ -1736,7 +1736,7 @@ mod tests {
 
     #[test]
     fn the_prediction_reads_the_nominal_and_the_lowest_input() {
-        let point = Point { id: 8e-6, gm: 200e-6, gds: 2e-6, gmb: 30e-6, cgg: 22e-15, vth: 0.4, vdss: 0.1 };
+        let point = Point { id: 8e-6, gm: 200e-6, gds: 2e-6, gmb: 30e-6, cgg: 22e-15, vth: 0.4, vdss: 0.1, cjd: 4e-15, cjs: 5e-15, cgdol: 7e-15, cgsol: 7e-15 };
         let t = targets();
         let state = |vin: f64| LevelState { vin, vg: vin, vout: vin - 0.3, vgs: 0.3, follower: point, sink: point, follower_margin: 0.5, sink_margin: 0.2 };
         let states = t.timing.inputs.iter().map(|&vin| state(vin)).collect();

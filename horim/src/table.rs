@@ -7,17 +7,20 @@ use std::path::Path;
 
 use crate::Error;
 
-pub const QUANTITIES: [&str; 7] = ["id", "gm", "gds", "gmb", "cgg", "vth", "vdss"];
-pub const UNITS: [&str; 7] = ["A", "S", "S", "S", "F", "V", "V"];
+const COUNT: usize = 11;
+
+pub const QUANTITIES: [&str; COUNT] = ["id", "gm", "gds", "gmb", "cgg", "vth", "vdss", "cjd", "cjs", "cgdol", "cgsol"];
+pub const UNITS: [&str; COUNT] = ["A", "S", "S", "S", "F", "V", "V", "F", "F", "F", "F"];
 
 // id, gm and gds span decades along VGS, so they are interpolated as logs.
-const LOGARITHMIC: [bool; 7] = [true, true, true, false, false, false, false];
+const LOGARITHMIC: [bool; COUNT] = [true, true, true, false, false, false, false, false, false, false, false];
 
 // An axis value this close to a grid point counts as that point.
 const AXIS_TOLERANCE: f64 = 1e-6;
 
 /// The operating point of one finger, with every voltage and current as a
-/// magnitude (a PMOS reads like an NMOS).
+/// magnitude (a PMOS reads like an NMOS). cgg is the intrinsic gate
+/// capacitance alone: the gate sees cgg + cgdol + cgsol in all.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Point {
     pub id: f64,
@@ -27,11 +30,27 @@ pub struct Point {
     pub cgg: f64,
     pub vth: f64,
     pub vdss: f64,
+    pub cjd: f64,
+    pub cjs: f64,
+    pub cgdol: f64,
+    pub cgsol: f64,
 }
 
 impl Point {
-    fn from_values(values: &[f64; 7]) -> Point {
-        Point { id: values[0], gm: values[1], gds: values[2], gmb: values[3], cgg: values[4], vth: values[5], vdss: values[6] }
+    fn from_values(values: &[f64; COUNT]) -> Point {
+        Point {
+            id:    values[0],
+            gm:    values[1],
+            gds:   values[2],
+            gmb:   values[3],
+            cgg:   values[4],
+            vth:   values[5],
+            vdss:  values[6],
+            cjd:   values[7],
+            cjs:   values[8],
+            cgdol: values[9],
+            cgsol: values[10],
+        }
     }
 
     pub fn gm_id(&self) -> f64 {
@@ -62,6 +81,20 @@ pub struct Table {
 
 fn join(values: &[f64]) -> String {
     values.iter().map(|v| format!("{}", v)).collect::<Vec<_>>().join(" ")
+}
+
+/// A table made before a quantity was added lacks it, and is refused rather
+/// than read with that quantity at zero.
+fn check_quantities(value: &str) -> Result<(), Error> {
+    let listed: Vec<&str> = value.split_whitespace().collect();
+    let missing: Vec<&str> = QUANTITIES.iter().copied().filter(|q| !listed.contains(q)).collect();
+    if !missing.is_empty() {
+        return Err(format!("table lacks quantity {} (it holds {}); rebuild it with `horim tables`", missing.join(", "), listed.join(" ")).into());
+    }
+    if listed != QUANTITIES {
+        return Err(format!("quantities '{}' differ from '{}'", value, QUANTITIES.join(" ")).into());
+    }
+    Ok(())
 }
 
 impl Table {
@@ -127,6 +160,7 @@ impl Table {
         };
         let mut position = 0;
         let mut count = None;
+        let (mut quantities_line, mut units_line) = (false, false);
         while count.is_none() {
             let end = bytes[position..].iter().position(|&b| b == b'\n').ok_or("no data line in the header")?;
             let line = std::str::from_utf8(&bytes[position..position + end]).map_err(|_| "header is not text")?;
@@ -149,8 +183,12 @@ impl Table {
                 "corner" => table.corner = value.to_string(),
                 "device" => table.device = value.to_string(),
                 "fingers" if value == "1" => {}
-                "quantities" if value == QUANTITIES.join(" ") => {}
-                "units" if value == UNITS.join(" ") => {}
+                "quantities" => {
+                    check_quantities(value)?;
+                    quantities_line = true;
+                }
+                "units" if value == UNITS.join(" ") => units_line = true,
+                "units" => return Err(format!("units '{}' differ from '{}'", value, UNITS.join(" ")).into()),
                 "order" if value == "temp wf l vsb vds vgs quantity" => {}
                 "temp" => table.temps = numbers()?,
                 "wf" => table.finger_widths = numbers()?,
@@ -167,6 +205,9 @@ impl Table {
         }
         if table.kit.is_empty() || table.corner.is_empty() || table.device.is_empty() {
             return Err("header names no kit, corner or device".into());
+        }
+        if !quantities_line || !units_line {
+            return Err("header lists no quantities or no units".into());
         }
         let count = count.unwrap();
         if count != table.points() * QUANTITIES.len() {
@@ -255,8 +296,8 @@ impl<'a> Slice<'a> {
 
     /// Quantities at a point of the VDS and VSB grids, interpolated in those
     /// two, at the tabulated VGS with index `vgs`.
-    fn at_grid_vgs(&self, vgs: usize, vds: (usize, usize, f64), vsb: (usize, usize, f64)) -> [f64; 7] {
-        let mut values = [0.0; 7];
+    fn at_grid_vgs(&self, vgs: usize, vds: (usize, usize, f64), vsb: (usize, usize, f64)) -> [f64; COUNT] {
+        let mut values = [0.0; COUNT];
         for (quantity, value) in values.iter_mut().enumerate() {
             let corner = |s: usize, d: usize| self.value(s, d, vgs, quantity);
             let four = [corner(vsb.0, vds.0), corner(vsb.0, vds.1), corner(vsb.1, vds.0), corner(vsb.1, vds.1)];
@@ -280,8 +321,8 @@ impl<'a> Slice<'a> {
         let s = self.locate(&table.vsb, vsb, "VSB")?;
         let lower = self.at_grid_vgs(g.0, d, s);
         let upper = self.at_grid_vgs(g.1, d, s);
-        let mut values = [0.0; 7];
-        for quantity in 0..QUANTITIES.len() {
+        let mut values = [0.0; COUNT];
+        for quantity in 0..COUNT {
             let log = LOGARITHMIC[quantity] && lower[quantity] > 0.0 && upper[quantity] > 0.0;
             values[quantity] = if log {
                 between(lower[quantity].ln(), upper[quantity].ln(), g.2).exp()
@@ -387,6 +428,10 @@ pub mod tests {
                                     (1e-15 + g * 1e-15) as f32,
                                     (0.4 + 0.1 * s - 0.01 * d) as f32,
                                     (0.05 + 0.5 * g) as f32,
+                                    (3e-16 / (1.0 + d + s).sqrt()) as f32,
+                                    (4e-16 / (1.0 + s).sqrt()) as f32,
+                                    (6e-16 - 2e-17 * (g - d)) as f32,
+                                    (6.3e-16 - 2e-17 * g) as f32,
                                 ]);
                             }
                         }
@@ -493,5 +538,57 @@ pub mod tests {
         let start = table.header().len();
         not_a_number[start..start + 4].copy_from_slice(&f32::NAN.to_le_bytes());
         assert!(Table::parse(&not_a_number).unwrap_err().0.contains("not a number"));
+    }
+
+    #[test]
+    fn a_table_without_the_capacitances_fails_to_load() {
+        // the format before cjd, cjs, cgdol and cgsol, seven values a point
+        let table = synthetic();
+        let header = table
+            .header()
+            .replace(&QUANTITIES.join(" "), "id gm gds gmb cgg vth vdss")
+            .replace(&UNITS.join(" "), "A S S S F V V")
+            .replace(&format!("data f32le {}", table.data.len()), &format!("data f32le {}", table.points() * 7));
+        let mut bytes = header.clone().into_bytes();
+        for point in table.data.chunks_exact(COUNT) {
+            for value in &point[..7] {
+                bytes.extend_from_slice(&value.to_le_bytes());
+            }
+        }
+        let path = std::env::temp_dir().join(format!("horim_old_table_{}.tbl", std::process::id()));
+        std::fs::write(&path, &bytes).unwrap();
+        let error = Table::load(&path).unwrap_err();
+        assert!(error.0.contains("lacks quantity cjd, cjs, cgdol, cgsol"), "{}", error);
+
+        let swapped = table.header().replace("cgdol cgsol", "cgsol cgdol");
+        assert!(Table::parse(swapped.as_bytes()).unwrap_err().0.contains("differ from"));
+        let unlisted = table.header().replace(&format!("quantities {}\n", QUANTITIES.join(" ")), "");
+        assert!(Table::parse(unlisted.as_bytes()).unwrap_err().0.contains("no quantities"));
+    }
+
+    #[test]
+    fn subset_capacitances_match_ngspice_and_the_hand_figures() {
+        // ngspice-45 run of 2026-12-21 on tests/cases/tables/capacitance_point.sp:
+        // sg13_lv_nmos, wf 1 um, L 0.13 um, tt 27 C, VGS 0.6 V, VDS 0.6 V, VSB 0
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("../tests/cases/tables/sg13_lv_nmos_tt.tbl");
+        let table = Table::load(&path).unwrap();
+        let point = table.slice(27.0, 1.0, 0.13).unwrap().at(0.6, 0.6, 0.0).unwrap();
+        for (name, value, ngspice) in [
+            ("cjd",   point.cjd,   3.394896e-16),
+            ("cjs",   point.cjs,   4.138330e-16),
+            ("cgdol", point.cgdol, 6.066215e-16),
+            ("cgsol", point.cgsol, 6.335371e-16),
+        ] {
+            assert!(near(value, ngspice, 0.02), "{} {:e} F, ngspice {:e} F", name, value, ngspice);
+        }
+
+        // Drain junction from the card (cjorbot 0.976 fF/um2, cjorsti
+        // 0.0253 fF/um, cjorgat 0.030 fF/um, each reduced by (1 + VDB / vbir)
+        // to the power p): 0.274 fF of bottom over 1 x 0.34 um, 0.036 fF of
+        // STI edge over 1.68 um and 0.026 fF of gate edge, 0.336 fF in all.
+        // Overlap: 3.9 e0 lov / toxov over 1 um with lov 29.4 nm and toxov
+        // 2.24 nm, 0.453 fF, and cfrw 0.2 fF of fringe, 0.653 fF.
+        assert!(near(point.cjd, 0.336e-15, 0.25), "cjd {:e} F against 0.336 fF by hand", point.cjd);
+        assert!(near(point.cgdol, 0.653e-15, 0.25), "cgdol {:e} F against 0.653 fF by hand", point.cgdol);
     }
 }

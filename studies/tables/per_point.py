@@ -21,7 +21,7 @@ PER_POINT = os.path.join(STUDY, "per_point")
 RUNS = 5
 KIT_ROOT = "/opt/pdk"
 ENVIRONMENT = {"PDK_ROOT": KIT_ROOT, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
-QUANTITIES = ["ids", "gm", "gds", "gmb", "cgg", "vth", "vdss"]
+QUANTITIES = ["ids", "gm", "gds", "gmb", "cgg", "vth", "vdss", "cjd", "cjs", "cgdol", "cgsol"]
 
 with open(GRID, "rb") as handle:
     mos = tomllib.load(handle)["mos"]
