@@ -27,7 +27,7 @@ all: build/netlist/dac_array.spice build/netlist/detect.spice build/netlist/erro
 $(TABLES): design/tables.toml horim/src/sweep.rs horim/src/spice.rs horim/src/table.rs | $(HORIM)
 	$(HORIM) tables
 
-build/horim/sizes.json build/horim/detect_report.txt build/horim/detect_predictions.csv build/horim/detect_bias.sp &: design/dac.toml design/cm_adjust.toml design/detect.toml design/bias.toml design/error_amp.toml $(TABLES) horim/src/size.rs horim/src/cm_adjust.rs horim/src/detect.rs horim/src/design.rs horim/src/device.rs horim/src/sizes.rs horim/src/bias.rs horim/src/error_amp.rs | $(HORIM)
+build/horim/sizes.json build/horim/detect_report.txt build/horim/detect_predictions.csv build/horim/detect_bench.sp &: design/dac.toml design/cm_adjust.toml design/detect.toml design/bias.toml design/error_amp.toml $(TABLES) horim/src/size.rs horim/src/cm_adjust.rs $(wildcard horim/src/detect/*.rs) horim/src/design.rs horim/src/device.rs horim/src/sizes.rs horim/src/bias.rs horim/src/error_amp.rs | $(HORIM)
 	$(HORIM) size
 
 build/horim/predictions.csv build/horim/cm_adjust_bias.sp &: build/horim/sizes.json design/bias.toml design/error_amp.toml $(TABLES) | $(HORIM)

@@ -72,13 +72,14 @@ xdut  VDDD 0 INP INN VREF VRST VCMA PR PT P1 IBIAS XP XN detect
 
 .control
 set num_threads=1
-tran 10p 26.4n 0 20p
+tran 10p 34.4n 0 20p
 
 * X+ - X- at the end of the sharing before the P1 of period 4 (e = 0) and
-* of period 6 (one P1 after the step)
+* of period 8 (two P1 after the step). The flying caps keep part of the
+* last sample through P1, so the second P1 is taken for the gain.
 let xd = v(xp) - v(xn)
 meas tran xzero find xd at=18.35n
-meas tran xstep find xd at=26.35n
+meas tran xstep find xd at=34.35n
 let detect_gain = (xstep - xzero) / 0.02
 if detect_gain = 0
   echo Error: X+ - X- does not move with e, so no offset can be referred to the input

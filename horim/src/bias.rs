@@ -16,6 +16,8 @@ const PMOS: &str = "sg13_lv_pmos";
 
 // error_amp's IBIAS level, the drain of the IBEA mirror
 const EA_DIODE: f64 = 0.3;
+// detect's sink diode XMB0 at its current
+const DETECT_DIODE: f64 = 0.45;
 
 pub const PORTS: [&str; 7] = ["VDD", "VSS", "EN", "IBEA", "IBDET", "IBDAC", "IBOUT"];
 
@@ -215,6 +217,8 @@ pub struct CornerBias {
     pub current: f64,
     /// current into error_amp's IBIAS, the unit scaled by the mirror
     pub error_amp_current: f64,
+    /// current into detect's IBIAS, read at its diode the same way
+    pub detect_current: f64,
     pub vgs1: f64,
     pub vsg: f64,
     /// MN2's VDS above its VDsat
@@ -248,7 +252,8 @@ pub fn at_corner(sizes: &BiasSizes, targets: &Targets, tables: &Tables, corner: 
     // VSD, so it is read at that drain rather than taken as a finger ratio
     let pmos = tables.slice(PMOS, corner, core.pmos.finger_width, core.pmos.l)?;
     let error_amp_current = pmos.at(vsg, VDD - EA_DIODE, 0.0)?.id * sizes.error_amp.ng as f64;
-    Ok(CornerBias { corner: corner.clone(), rb, current, error_amp_current, vgs1, vsg, mn2_margin: vds2 - vdsat })
+    let detect_current = pmos.at(vsg, VDD - DETECT_DIODE, 0.0)?.id * sizes.detect.ng as f64;
+    Ok(CornerBias { corner: corner.clone(), rb, current, error_amp_current, detect_current, vgs1, vsg, mn2_margin: vds2 - vdsat })
 }
 
 pub fn judge(bias: &CornerBias, limits: &Limits) -> Result<(), Error> {
@@ -339,7 +344,7 @@ mod tests {
     use super::*;
 
     fn bias(margin: f64) -> CornerBias {
-        CornerBias { corner: nominal(), rb: 30e3, current: 2e-6, error_amp_current: 2e-6, vgs1: 0.4, vsg: 0.5, mn2_margin: margin }
+        CornerBias { corner: nominal(), rb: 30e3, current: 2e-6, error_amp_current: 2e-6, detect_current: 2e-6, vgs1: 0.4, vsg: 0.5, mn2_margin: margin }
     }
 
     #[test]

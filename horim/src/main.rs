@@ -112,14 +112,22 @@ fn run(args: &[String]) -> Result<String, Error> {
                 cm_adjust::judge(prediction, &stage_targets.limits, targets.unit.out_max).map_err(|e| Error::from(format!("{}\n{}", report, e)))?;
             }
 
-            let detect_targets = detect::read_targets(&options.detect)?;
-            let detect_tables = detect::Tables::load(&options.tables, &corners)?;
-            let sizing = detect::size(&detect_targets, &detect_tables, &corners)?;
-            let detect_report = detect::report(&detect_targets, &sizing);
-            detect::judge(&sizing.summaries(&detect_targets), &detect_targets).map_err(|e| Error::from(format!("{}\n{}", detect_report, e)))?;
-
             let (bias_sizes, amplifier, amplifier_report) = amplifier(&options, &corners, &stage_tables)?;
             report.push_str(&format!("\n\n{}", amplifier_report));
+
+            let detect_targets = detect::read_targets(&options.detect)?;
+            let detect_tables = detect::Tables::load(&options.tables, &corners)?;
+            let (bias_corners, amplifier_corners) = amplifier_predictions(&options, &corners, &stage_tables, &bias_sizes, &amplifier)?;
+            let loads: Vec<detect::Load> = bias_corners
+                .iter()
+                .zip(&amplifier_corners)
+                .map(|(b, a)| detect::Load { corner: b.corner.clone(), ibias: b.detect_current, c_in: a.rest.cin, vcma: a.rest.vcma, amp_sigma: a.offset_sigma })
+                .collect();
+            let sizing = detect::size(&detect_targets, &detect_tables, &loads)?;
+            let mut detect_report = detect::report(&detect_targets, &sizing);
+            let summaries: Vec<detect::Summary> = sizing.results.iter().map(|r| detect::Summary::of(r, &detect_targets)).collect();
+            detect::judge(&summaries, &detect_targets).map_err(|e| Error::from(format!("{}\n{}", detect_report, e)))?;
+            detect_report.push_str(&x_cm_report(&options, &stage_tables, &amplifier, &bias_corners, &sizing)?);
 
             let generator = format!("written by `horim size` from {}, {} and {}", options.design.display(), options.cm_adjust.display(), options.tables.display());
             let sizes = sizes::Sizes { generator, dac_unit, cm_adjust: stage, detect: sizing.sizes.clone(), bias: bias_sizes, error_amp: amplifier };
@@ -129,8 +137,8 @@ fn run(args: &[String]) -> Result<String, Error> {
 
             let detect_generator = format!("written by `horim size` from {}, {} and {}", options.detect.display(), options.limits.display(), options.tables.display());
             write(&out.join("detect_report.txt"), &format!("# detect_report.txt  {}\n\n{}", detect_generator, detect_report))?;
-            write(&out.join("detect_predictions.csv"), &detect::predictions_csv(&detect_targets, &sizing, &detect_generator))?;
-            write(&out.join("detect_bias.sp"), &detect::bias_deck(&sizing.sizes, &detect_generator))?;
+            write(&out.join("detect_predictions.csv"), &detect::predictions_csv(&sizing, &detect_generator))?;
+            write(&out.join("detect_bench.sp"), &detect::bench_deck(&sizing, &detect_generator))?;
             Ok(format!("{}\n{}\nsize: {} and {}", report, detect::summary_line(&sizing), out.join("sizes.json").display(), out.join("detect_report.txt").display()))
         }
         ["predict", ..] => {
@@ -234,6 +242,39 @@ fn amplifier(options: &Options, corners: &[device::Corner], tables: &cm_adjust::
     let misses: Vec<String> = predictions.iter().flat_map(|p| error_amp::misses(p, &targets.limits)).collect();
     let report = if misses.is_empty() { report } else { format!("{}\nrows missed (signoff/pending)\n  {}\n", report, misses.join("\n  ")) };
     Ok((bias_sizes, sizes, report))
+}
+
+/// error_amp with its inputs at the X CM that the sharing leaves at both
+/// ends of the range; a stack that breaks goes to signoff/pending.
+fn x_cm_report(options: &Options, tables: &cm_adjust::Tables, amplifier: &error_amp::ErrorAmpSizes, bias_corners: &[bias::CornerBias], sizing: &detect::Sizing) -> Result<String, Error> {
+    let targets = error_amp::read_targets(&options.error_amp)?;
+    let limit = targets.limits.saturation_margin_min;
+    let mut text = String::from("\nerror_amp at the X CM after the sharing (least stack margin, mV)\n  corner   low end      high end\n");
+    let mut missed = Vec::new();
+    for (b, r) in bias_corners.iter().zip(&sizing.results) {
+        let mut cells = Vec::new();
+        for x_cm in [r.x_cm_low, r.x_cm_high] {
+            let cell = match error_amp::analyse(amplifier, &targets, tables, b, x_cm - r.vcma) {
+                Ok(state) => {
+                    let (device, margin) = state.margins().iter().cloned().fold(("", f64::INFINITY), |w, m| if m.1 < w.1 { m } else { w });
+                    if margin < limit {
+                        missed.push(format!("error_amp at {}: {} is {:.0} mV above saturation with X at {:.3} V, below {:.0} mV", b.corner.name, device, 1e3 * margin, x_cm, 1e3 * limit));
+                    }
+                    format!("{:.0} ({})", 1e3 * margin, device)
+                }
+                Err(e) => {
+                    missed.push(format!("error_amp at {}: no operating point with X at {:.3} V ({})", b.corner.name, x_cm, e));
+                    "none".to_string()
+                }
+            };
+            cells.push(cell);
+        }
+        text.push_str(&format!("  {:<8} {:<12} {}\n", b.corner.name, cells[0], cells[1]));
+    }
+    if !missed.is_empty() {
+        text.push_str(&format!("  stack missed (signoff/pending)\n    {}\n", missed.join("\n    ")));
+    }
+    Ok(text)
 }
 
 fn amplifier_predictions(

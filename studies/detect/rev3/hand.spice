@@ -1,0 +1,99 @@
+* hand.spice  hand-sized detect of revision 3, study netlist
+
+.subckt detect VDD VSS INP INN VREF VRST VCMA PR PT P1 IBIAS XP XN
+* bias diode of the sinks
+XMB0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=2
+* PR drivers: CLB* one gate after PR (below), the VRST PMOS and the TG
+* NMOS three gates after PR, the TG PMOS four
+XMIPRAN PRA PR VSS VSS sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 m=1
+XMIPRAP PRA PR VDD VDD sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 m=1
+XMIPRDN PRD PRA VSS VSS sg13_lv_nmos w=2e-6 l=0.13e-6 ng=1 m=1
+XMIPRDP PRD PRA VDD VDD sg13_lv_pmos w=4e-6 l=0.13e-6 ng=2 m=1
+XMIPRVN PRV PRD VSS VSS sg13_lv_nmos w={(wprv)*1e-6} l=0.13e-6 ng=1 m=1
+XMIPRVP PRV PRD VDD VDD sg13_lv_pmos w={(2*wprv)*1e-6} l=0.13e-6 ng=2 m=1
+XMIPRBN PRB PRD VSS VSS sg13_lv_nmos w={(wprb)*1e-6} l=0.13e-6 ng=1 m=1
+XMIPRBP PRB PRD VDD VDD sg13_lv_pmos w={(2*wprb)*1e-6} l=0.13e-6 ng=2 m=1
+XMIPRFN PRF PRB VSS VSS sg13_lv_nmos w={(wprb)*1e-6} l=0.13e-6 ng=1 m=1
+XMIPRFP PRF PRB VDD VDD sg13_lv_pmos w={(2*wprb)*1e-6} l=0.13e-6 ng=2 m=1
+* latch of sensor C: PT sets Q, PR clears it
+XMLAN1 QB PT VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMLAN2 QB Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMLAP1 LAM PT VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMLAP2 QB Q LAM VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMLBN1 Q PR VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMLBN2 Q QB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMLBP1 LBM PR VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMLBP2 Q QB LBM VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+* clamp drivers: CLBS = NOR(PR, Q), CLBR = NOR(PR, VSS), same gates
+XMNSNA CLBS PR VSS VSS sg13_lv_nmos w={(wnor)*1e-6} l=0.13u ng=1 m=1
+XMNSNB CLBS Q VSS VSS sg13_lv_nmos w={(wnor)*1e-6} l=0.13u ng=1 m=1
+XMNSPA NSM PR VDD VDD sg13_lv_pmos w={(4*wnor)*1e-6} l=0.13u ng=2 m=1
+XMNSPB CLBS Q NSM VDD sg13_lv_pmos w={(4*wnor)*1e-6} l=0.13u ng=2 m=1
+XMISN CLS CLBS VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMISP CLS CLBS VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMNRNA CLBR PR VSS VSS sg13_lv_nmos w={(wnor)*1e-6} l=0.13u ng=1 m=1
+XMNRNB CLBR VSS VSS VSS sg13_lv_nmos w={(wnor)*1e-6} l=0.13u ng=1 m=1
+XMNRPA NRM PR VDD VDD sg13_lv_pmos w={(4*wnor)*1e-6} l=0.13u ng=2 m=1
+XMNRPB CLBR VSS NRM VDD sg13_lv_pmos w={(4*wnor)*1e-6} l=0.13u ng=2 m=1
+XMIRN CLR CLBR VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMIRP CLR CLBR VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+* P1 drivers and share phase
+XMIP1N P1B P1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMIP1P P1B P1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1
+XMID1N P1X P1B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMID1P P1X P1B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMID2N P1Y P1X VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMID2P P1Y P1X VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMID3N P1D P1Y VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMID3P P1D P1Y VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMSHNA SH P1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMSHNB SH P1D VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMSHPA SHM P1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XMSHPB SH P1D SHM VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+* plate networks
+XMPA_P PLP PRV VRST VDD sg13_lv_pmos w={(wpa)*1e-6} l=0.13u ng={npa} m=1
+XMPN_P PLP PRB INP VSS sg13_lv_nmos w={(wpn)*1e-6} l=0.13u ng={npn} m=1
+XMPP_P PLP PRF INP VDD sg13_lv_pmos w={(2*wpn)*1e-6} l=0.13u ng={2*npn} m=1
+XMPA_N PLN PRV VRST VDD sg13_lv_pmos w={(wpa)*1e-6} l=0.13u ng={npa} m=1
+XMPN_N PLN PRB INN VSS sg13_lv_nmos w={(wpn)*1e-6} l=0.13u ng={npn} m=1
+XMPP_N PLN PRF INN VDD sg13_lv_pmos w={(2*wpn)*1e-6} l=0.13u ng={2*npn} m=1
+XMPA_RP PLRP PRV VRST VDD sg13_lv_pmos w={(wpa)*1e-6} l=0.13u ng={npa} m=1
+XMPN_RP PLRP PRB VREF VSS sg13_lv_nmos w={(wpn)*1e-6} l=0.13u ng={npn} m=1
+XMPP_RP PLRP PRF VREF VDD sg13_lv_pmos w={(2*wpn)*1e-6} l=0.13u ng={2*npn} m=1
+XMPA_RN PLRN PRV VRST VDD sg13_lv_pmos w={(wpa)*1e-6} l=0.13u ng={npa} m=1
+XMPN_RN PLRN PRB VREF VSS sg13_lv_nmos w={(wpn)*1e-6} l=0.13u ng={npn} m=1
+XMPP_RN PLRN PRF VREF VDD sg13_lv_pmos w={(2*wpn)*1e-6} l=0.13u ng={2*npn} m=1
+* sensor C
+XCC_CP GC PLP cap_cmim w={(scc)*1e-6} l={(scc)*1e-6}
+XCC_CN GC PLN cap_cmim w={(scc)*1e-6} l={(scc)*1e-6}
+XMF_C VDD GC SC VSS sg13_lv_nmos w={(wf)*1e-6} l={(lf)*1e-6} ng={nf} m=1
+XMCP_C GC CLBS VDD VDD sg13_lv_pmos w={(4*ncl)*1e-6} l=0.13u ng={ncl} m=1
+XMCD_C GC CLS GC VDD sg13_lv_pmos w={(2*ncl)*1e-6} l=0.13u ng={ncl} m=1
+XMSK_C SC IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m={msk}
+* sensor R
+XCC_RP GR PLRP cap_cmim w={(scc)*1e-6} l={(scc)*1e-6}
+XCC_RN GR PLRN cap_cmim w={(scc)*1e-6} l={(scc)*1e-6}
+XMF_R VDD GR SR VSS sg13_lv_nmos w={(wf)*1e-6} l={(lf)*1e-6} ng={nf} m=1
+XMCP_R GR CLBR VDD VDD sg13_lv_pmos w={(4*ncl)*1e-6} l=0.13u ng={ncl} m=1
+XMCD_R GR CLR GR VDD sg13_lv_pmos w={(2*ncl)*1e-6} l=0.13u ng={ncl} m=1
+XMSK_R SR IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m={msk}
+* flying capacitors, crossed
+XCF1 A1 B1 cap_cmim w={(scf)*1e-6} l={(scf)*1e-6}
+XCF2 B2 A2 cap_cmim w={(scf)*1e-6} l={(scf)*1e-6}
+* sample gates
+XMT1N A1 P1 SC VSS sg13_lv_nmos w={(wt)*1e-6} l=0.13u ng={nt} m=1
+XMT1P A1 P1B SC VDD sg13_lv_pmos w={(2*wt)*1e-6} l=0.13u ng={2*nt} m=1
+XMT2N B1 P1 SR VSS sg13_lv_nmos w={(wt)*1e-6} l=0.13u ng={nt} m=1
+XMT2P B1 P1B SR VDD sg13_lv_pmos w={(2*wt)*1e-6} l=0.13u ng={2*nt} m=1
+XMT3N A2 P1 SC VSS sg13_lv_nmos w={(wt)*1e-6} l=0.13u ng={nt} m=1
+XMT3P A2 P1B SC VDD sg13_lv_pmos w={(2*wt)*1e-6} l=0.13u ng={2*nt} m=1
+XMT4N B2 P1 SR VSS sg13_lv_nmos w={(wt)*1e-6} l=0.13u ng={nt} m=1
+XMT4P B2 P1B SR VDD sg13_lv_pmos w={(2*wt)*1e-6} l=0.13u ng={2*nt} m=1
+XMXP XP P1 VCMA VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMXN XN P1 VCMA VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+* share switches
+XMS1 A1 SH XP VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMS2 A2 SH XP VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMS3 B1 SH XN VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMS4 B2 SH XN VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+.ends detect

@@ -1,0 +1,12 @@
+* variant e: d with smaller plate networks, clamps and sinks
+.param wf=14 lf=2 nf=7
+.param scc=7
+.param ncl=2
+.param wnor=2
+.param wprv=2 wprb=2
+.param wpa=3 npa=1
+.param wpn=2 npn=1
+.param msk=12
+.param scf=5.1
+.param wt=2 nt=1
+.param vrst=0.9 cload=60f
