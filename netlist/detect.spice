@@ -51,39 +51,39 @@ XMSHPA XMSHM P1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XMSHPB SH P1D XMSHM VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 * plate networks: reset PMOS, TG to the source, dummy TG on the source
 XMPA_P PLP PRV VRST VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1
-XMPN_P PLP PRB INP VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XMPP_P PLP PRF INP VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1
-XMQN_P INP PRF INP VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XMQP_P INP PRB INP VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1
+XMPN_P PLP PRB INP VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+XMPP_P PLP PRF INP VDD sg13_lv_pmos w=8u l=0.13u ng=4 m=1
+XMQN_P INP PRF INP VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+XMQP_P INP PRB INP VDD sg13_lv_pmos w=8u l=0.13u ng=4 m=1
 XMPA_N PLN PRV VRST VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1
-XMPN_N PLN PRB INN VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XMPP_N PLN PRF INN VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1
-XMQN_N INN PRF INN VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XMQP_N INN PRB INN VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1
+XMPN_N PLN PRB INN VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+XMPP_N PLN PRF INN VDD sg13_lv_pmos w=8u l=0.13u ng=4 m=1
+XMQN_N INN PRF INN VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+XMQP_N INN PRB INN VDD sg13_lv_pmos w=8u l=0.13u ng=4 m=1
 XMPA_RP PLRP PRV VRST VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1
-XMPN_RP PLRP PRB VREF VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XMPP_RP PLRP PRF VREF VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1
-XMQN_RP VREF PRF VREF VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XMQP_RP VREF PRB VREF VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1
+XMPN_RP PLRP PRB VREF VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+XMPP_RP PLRP PRF VREF VDD sg13_lv_pmos w=8u l=0.13u ng=4 m=1
+XMQN_RP VREF PRF VREF VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+XMQP_RP VREF PRB VREF VDD sg13_lv_pmos w=8u l=0.13u ng=4 m=1
 XMPA_RN PLRN PRV VRST VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1
-XMPN_RN PLRN PRB VREF VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XMPP_RN PLRN PRF VREF VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1
-XMQN_RN VREF PRF VREF VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XMQP_RN VREF PRB VREF VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1
+XMPN_RN PLRN PRB VREF VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+XMPP_RN PLRN PRF VREF VDD sg13_lv_pmos w=8u l=0.13u ng=4 m=1
+XMQN_RN VREF PRF VREF VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+XMQP_RN VREF PRB VREF VDD sg13_lv_pmos w=8u l=0.13u ng=4 m=1
 * sensor C, gate on the average of INP and INN
-XCC_CP GC PLP cap_cmim w=7.17u l=7.17u
-XCC_CN GC PLN cap_cmim w=7.17u l=7.17u
-XMF_C VDD GC SC VSS sg13_lv_nmos w=22u l=2u ng=11 m=1
-XMCP_C GC CLBS VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 m=1
-XMCD_C GC CLS GC VDD sg13_lv_pmos w=8u l=0.13u ng=4 m=1
-XMSK_C SC IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=10
+XCC_CP GC PLP cap_cmim w=7.29u l=7.29u
+XCC_CN GC PLN cap_cmim w=7.29u l=7.29u
+XMF_C VDD GC SC VSS sg13_lv_nmos w=20u l=2u ng=10 m=1
+XMCP_C GC CLBS VDD VDD sg13_lv_pmos w=12u l=0.13u ng=3 m=1
+XMCD_C GC CLS GC VDD sg13_lv_pmos w=6u l=0.13u ng=3 m=1
+XMSK_C SC IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=8
 * sensor R, gate on the two reference plates
-XCC_RP GR PLRP cap_cmim w=7.17u l=7.17u
-XCC_RN GR PLRN cap_cmim w=7.17u l=7.17u
-XMF_R VDD GR SR VSS sg13_lv_nmos w=22u l=2u ng=11 m=1
-XMCP_R GR CLBR VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 m=1
-XMCD_R GR CLR GR VDD sg13_lv_pmos w=8u l=0.13u ng=4 m=1
-XMSK_R SR IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=10
+XCC_RP GR PLRP cap_cmim w=7.29u l=7.29u
+XCC_RN GR PLRN cap_cmim w=7.29u l=7.29u
+XMF_R VDD GR SR VSS sg13_lv_nmos w=20u l=2u ng=10 m=1
+XMCP_R GR CLBR VDD VDD sg13_lv_pmos w=12u l=0.13u ng=3 m=1
+XMCD_R GR CLR GR VDD sg13_lv_pmos w=6u l=0.13u ng=3 m=1
+XMSK_R SR IBIAS VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=8
 * flying capacitors, crossed so that each X node sees one top and one bottom plate
 XCF1 A1 B1 cap_cmim w=5.1u l=5.1u
 XCF2 B2 A2 cap_cmim w=5.1u l=5.1u

@@ -153,6 +153,7 @@ pub struct Limits {
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct BudgetTargets {
+    pub a_vt_pmos_mv_um: f64,
     pub rest_sigma_mv: f64,
 }
 
@@ -206,6 +207,7 @@ impl Targets {
             ("timing.charge_out", t.charge_out),
             ("timing.late_ns", t.late_ns),
             ("timing.gate_delay_ns", t.gate_delay_ns),
+            ("offset.a_vt_pmos_mv_um", self.offset.a_vt_pmos_mv_um),
             ("offset.rest_sigma_mv", self.offset.rest_sigma_mv),
             ("limits.out_min_above_vss", l.out_min_above_vss),
             ("limits.saturation_margin_min", l.saturation_margin_min),

@@ -268,13 +268,21 @@ pub struct CornerResult {
     pub vref_low_ua: f64,
     pub budget: Budget,
     pub sigma_followers_mv: f64,
+    pub sigma_sinks_mv: f64,
+    pub sigma_switches_mv: f64,
     pub sigma_amp_mv: f64,
     pub sigma_rest_mv: f64,
 }
 
 impl CornerResult {
+    /// detect alone: what detect_offset measures
+    pub fn sigma_detect_mv(&self) -> f64 {
+        (self.sigma_followers_mv.powi(2) + self.sigma_sinks_mv.powi(2) + self.sigma_switches_mv.powi(2) + self.sigma_rest_mv.powi(2)).sqrt()
+    }
+
+    /// detect and error_amp together
     pub fn sigma_mv(&self) -> f64 {
-        (self.sigma_followers_mv.powi(2) + self.sigma_amp_mv.powi(2) + self.sigma_rest_mv.powi(2)).sqrt()
+        (self.sigma_detect_mv().powi(2) + self.sigma_amp_mv.powi(2)).sqrt()
     }
 
     pub fn vout_low(&self) -> f64 {
@@ -309,12 +317,13 @@ fn plate_parasitic(tables: &Tables, sizes: &DetectSizes, corner: &Corner, level:
 }
 
 /// On the source side of a plate network: the TG's junctions and both of
-/// the dummy gate's.
+/// the dummy gate's, and the channel of the TG, which is on while the node
+/// moves and holds its charge against the gate rails.
 fn source_parasitic(tables: &Tables, sizes: &DetectSizes, corner: &Corner, level: f64) -> Result<f64, Error> {
     let p = &sizes.plates;
-    let n = tables.device(NMOS, corner, &p.tg.n, 1)?.junction(level)?;
-    let pm = tables.device(PMOS, corner, &p.tg.p, 1)?.junction(VDD - level)?;
-    Ok(3.0 * (n + pm))
+    let (tg_n, tg_p) = (tables.device(NMOS, corner, &p.tg.n, 1)?, tables.device(PMOS, corner, &p.tg.p, 1)?);
+    let junctions = 3.0 * (tg_n.junction(level)? + tg_p.junction(VDD - level)?);
+    Ok(junctions + tg_n.on_gate()? + tg_p.on_gate()?)
 }
 
 /// The sample TG's worst on-resistance over the sensor outputs at one corner.
@@ -389,7 +398,10 @@ pub(crate) fn evaluate(targets: &Targets, tables: &Tables, sizes: &DetectSizes, 
     let follower = tables.device(NMOS, corner, &sizes.sensor.follower, 1)?;
     let sink_device = tables.device(NMOS, corner, &sizes.unit, sizes.sensor.sink_m)?;
     let lowest = &states[0];
-    let c_out = follower.at(lowest.vg - lowest.vout, VDD - lowest.vout, lowest.vout)?.cjs + sink_device.junction(lowest.vout)? + 2.0 * tg_out;
+    // the follower's bulk charge moves with its source, since the gate sits still
+    let at_low = follower.at(lowest.vg - lowest.vout, VDD - lowest.vout, lowest.vout)?;
+    let bulk = (1.0 - CGS_SHARE) * (at_low.cgg - at_low.cgdol - at_low.cgsol).max(0.0);
+    let c_out = at_low.cjs + bulk + sink_device.junction(lowest.vout)? + 2.0 * tg_out;
     let swing = release.vout - lowest.vout;
     let linear = sink / lowest.follower.gm;
     let slew = c_out * (swing - linear).max(0.0) / sink;
@@ -416,8 +428,22 @@ pub(crate) fn evaluate(targets: &Targets, tables: &Tables, sizes: &DetectSizes, 
     };
 
     // offset shares, input-referred
+    let (a_n, a_p) = (targets.follower.a_vt_mv_um, targets.offset.a_vt_pmos_mv_um);
+    let to_input = kc_eff * a_s;
     let follower_area = sizes.sensor.follower.w * sizes.sensor.follower.l;
-    let sigma_followers = 2f64.sqrt() * targets.follower.a_vt_mv_um / follower_area.sqrt() / kc_eff;
+    let sigma_followers = 2f64.sqrt() * a_n / follower_area.sqrt() / kc_eff;
+    // a sink's current error moves its output by dI / gm of the follower
+    let sink_area = sizes.unit.w * sizes.unit.l * sizes.sensor.sink_m as f64;
+    let sigma_sinks = 2f64.sqrt() * nominal.sink.gm_id() * a_n / sink_area.sqrt() / nominal.follower.gm_id() / to_input;
+    // half the channel of every switch that opens onto the floating plates or X
+    let injected = |model: &str, device: &Device, count: f64| -> Result<f64, Error> {
+        let channel = tables.device(model, corner, device, 1)?.at(VDD, SWITCH_VDS, 0.0)?.cgg;
+        let a_vt = if model == NMOS { a_n } else { a_p };
+        Ok(count * (0.5 * channel * 1e-3 * a_vt / (device.w * device.l).sqrt()).powi(2))
+    };
+    let charge = (injected(NMOS, &tg.n, 4.0)? + injected(PMOS, &tg.p, 4.0)? + injected(NMOS, &sizes.sampler.switch, 6.0)?).sqrt();
+    let c_diff = 2.0 * (2.0 * cf + load.c_in) + plates_on_x + x_own;
+    let sigma_switches = 1e3 * charge / c_diff / gain;
 
     let budget = budget(targets, tables, sizes, corner, load.ibias)?;
     Ok(CornerResult {
@@ -454,6 +480,8 @@ pub(crate) fn evaluate(targets: &Targets, tables: &Tables, sizes: &DetectSizes, 
         vcma: load.vcma,
         budget,
         sigma_followers_mv: sigma_followers,
+        sigma_sinks_mv: sigma_sinks,
+        sigma_switches_mv: sigma_switches,
         sigma_amp_mv: 1e3 * load.amp_sigma / gain,
         sigma_rest_mv: targets.offset.rest_sigma_mv,
         states,

@@ -45,21 +45,23 @@ pub fn report(targets: &Targets, sizing: &Sizing) -> String {
         "The clamps release the gates at VDD with the followers settled and the plates at VRST. The gate load is Cgd (the",
         "overlap), Cgb and the unbootstrapped Cgs (Cgs (1 - A_S), with 0.8 of the intrinsic cgg to the source), half the",
         "clamp's gate off, the dummy on, and their junctions; kc_eff = Cc / (Cc + load), Vg = VDD - kc_eff (VRST - Vin).",
-        "C_L = Cc/2 (1 - kc_eff) + the plate's junctions + the TG and dummy junctions on the source, at the nominal level.",
+        "C_L = Cc/2 (1 - kc_eff) + the plate's junctions + the TG and dummy junctions and the TG channel, at the nominal level.",
         "The outputs slew on the sink from the release level to the lowest input's level, then settle on 1/gm to settle_mv;",
-        "the source junction of the follower, the sink drains and the sample TGs load them; the channel-to-bulk charge of",
-        "the follower is left out. The P1 loop is 2 CF (R_TG + 2/gm) with R_TG the worst over the outputs; the carry is",
+        "the source junction and the bulk share (0.2) of the follower's intrinsic cgg, the sink drains and the sample TGs",
+        "load them. The P1 loop is 2 CF (R_TG + 2/gm) with R_TG the worst over the outputs; the carry is",
         "(1 - kf) exp(-(P1 - one gate delay) / tau). kf = 2 CF / (2 CF + C_in,EA + half the X nodes' parasitics).",
         "The X CM after the sharing weighs VCMA on x_cm_ff and the switches against the sensor level on the plates.",
         "Clock lines are C V f of every internal clock node: the gates it drives (mean of cgg off and on, and overlaps),",
         "its driver's drain junctions and Miller overlaps. PR, PT and P1 come from outside and are left out.",
-        "Offset shares are input-referred: followers sqrt(2) A_VT / sqrt(W L) / kc_eff, error_amp sigma / G, the rest fixed.",
+        "Offset shares are input-referred: followers sqrt(2) A_VT / sqrt(W L) / kc_eff; sinks sqrt(2) (gm/ID)_sink A_VT /",
+        "sqrt(W L) / (gm/ID)_follower / (kc_eff A_S); switches half the channel charge's VT spread of the sample TGs and the",
+        "X switches over the X nodes' differential capacitance, / G; error_amp sigma / G; the rest fixed.",
     ] {
         text.push_str(&format!("  {}\n", line));
     }
 
     text.push_str("\nCandidates (kc, CF side um, sample TG units, sink units); figures at tt unless named; * chosen\n");
-    text.push_str("    kc    CF     tg   sink  follower               Cc fF   G      tau ns  carry%  settle  sink uA  C_L fF   sig_f   sig_ea  sig_r   sigma   worst uA        misses\n");
+    text.push_str("    kc    CF     tg   sink  follower               Cc fF   G      tau ns  carry%  settle  sink uA  C_L fF   sig_f   sig_sk  sig_sw  sig_ea  sig_r   sigma   worst uA        misses\n");
     for (k, c) in sizing.candidates.iter().enumerate() {
         text.push_str(&format!("  {} {}\n", if k == sizing.chosen { "*" } else { " " }, candidate_line(c, targets)));
     }
@@ -115,8 +117,12 @@ pub fn report(targets: &Targets, sizing: &Sizing) -> String {
         ("VREF uA at nominal", by(&|r| r.vref_ua), 2),
         ("VREF uA at lowest", by(&|r| r.vref_low_ua), 2),
         ("sigma followers mV", by(&|r| r.sigma_followers_mv), 2),
+        ("sigma sinks mV", by(&|r| r.sigma_sinks_mv), 2),
+        ("sigma switches mV", by(&|r| r.sigma_switches_mv), 2),
         ("sigma error_amp / G mV", by(&|r| r.sigma_amp_mv), 2),
         ("sigma rest mV", by(&|r| r.sigma_rest_mv), 2),
+        ("sigma detect mV", by(&|r| r.sigma_detect_mv()), 2),
+        ("3 sigma detect mV", by(&|r| 3.0 * r.sigma_detect_mv()), 2),
         ("sigma block mV", by(&|r| r.sigma_mv()), 2),
         ("3 sigma block mV", by(&|r| 3.0 * r.sigma_mv()), 2),
     ];

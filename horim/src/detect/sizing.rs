@@ -338,7 +338,7 @@ pub(crate) fn candidate_line(c: &Candidate, targets: &Targets) -> String {
     let worst_settle = largest(&c.results, |r| r.settle_ns - r.window_ns).unwrap();
     let worst_carry = largest(&c.results, |r| r.carry).unwrap();
     format!(
-        "{:<5.2} {:<6} {:<4} {:<5} {:<22} {:<7.1} {:<6.3} {:<7.3} {:<7.3} {:<8.2} {:<8.2} {:<8.1} {:<7.2} {:<7.2} {:<7.2} {:<7.2} {:>6.1} {:<8} {}",
+        "{:<5.2} {:<6} {:<4} {:<5} {:<22} {:<7.1} {:<6.3} {:<7.3} {:<7.3} {:<8.2} {:<8.2} {:<8.1} {:<7.2} {:<7.2} {:<7.2} {:<7.2} {:<7.2} {:<7.2} {:>6.1} {:<8} {}",
         c.kc,
         c.flying_side,
         c.tg_units,
@@ -352,6 +352,8 @@ pub(crate) fn candidate_line(c: &Candidate, targets: &Targets) -> String {
         1e6 * n.sink,
         1e15 * n.c_load,
         n.sigma_followers_mv,
+        n.sigma_sinks_mv,
+        n.sigma_switches_mv,
         n.sigma_amp_mv,
         n.sigma_rest_mv,
         n.sigma_mv(),
