@@ -94,12 +94,20 @@ impl Mos<'_> {
         self.slice.vgs_for_id(id / self.fingers, vgs, 0.0)
     }
 
-    /// Charge per volt that a clock edge of VDD puts on the gate: the mean
-    /// of cgg off and on, and both overlaps.
-    pub fn gate_switching(&self) -> Result<f64, Error> {
-        let on = self.at(VDD, SWITCH_VDS, 0.0)?;
-        let off = self.at(0.0, SWITCH_VDS, 0.0)?;
+    /// Charge per volt that a clock edge of VDD puts on the gate of a
+    /// device whose source sits `source` V from the rail it switches
+    /// against: the mean of cgg off and on, and both overlaps.
+    pub fn gate_switching(&self, source: f64) -> Result<f64, Error> {
+        let on = self.at(VDD - source, SWITCH_VDS, source)?;
+        let off = self.at(0.0, SWITCH_VDS, source)?;
         Ok(0.5 * (on.cgg + off.cgg) + on.cgdol + on.cgsol)
+    }
+
+    /// The same for a TG device whose channel charge is taken back by its
+    /// opposite-phase dummy through the shared node: overlaps and depletion.
+    pub fn gate_switching_paired(&self, source: f64) -> Result<f64, Error> {
+        let off = self.at(0.0, SWITCH_VDS, source)?;
+        Ok(off.cgg + off.cgdol + off.cgsol)
     }
 
     /// Gate capacitance while off (gate at the source).
@@ -445,7 +453,9 @@ pub(crate) fn evaluate(targets: &Targets, tables: &Tables, sizes: &DetectSizes, 
     let c_diff = 2.0 * (2.0 * cf + load.c_in) + plates_on_x + x_own;
     let sigma_switches = 1e3 * charge / c_diff / gain;
 
-    let budget = budget(targets, tables, sizes, corner, load.ibias)?;
+    // each follower pulls its output back up to the release level once a period
+    let follower_swing = 1e6 * 1e6 * t.f_reset_mhz * c_out * (release.vout - nominal.vout);
+    let budget = budget(targets, tables, sizes, corner, load.ibias, follower_swing)?;
     Ok(CornerResult {
         corner: corner.clone(),
         ibias: load.ibias,
