@@ -173,6 +173,9 @@ adds is kept with the part it concerns.
        less at every corner; the hold step misses (up to 15.0 mV at
        ff_cold). The fault clamp_without_pt fails charge_spread_fc
        (doc/detect.rst, Section 7). The layout items stay on pending.
+       Revision 3: the charge rows are met at every corner on the
+       schematic (spread 0.16 fC to 0.60 fC, hold step 1.05 mV to 1.37 mV),
+       and clamp_without_pt is no longer caught (Section 10, G8).
    * - R2
      - With INP and INN 0.5 V apart about 0.6 V, the sensor outputs push
        each other through the flying capacitors and the weak P1 sinks cannot
@@ -185,7 +188,9 @@ adds is kept with the part it concerns.
      - Rule: a CM sweep with a 0.5 V differential input, held to 6 mV, and
        sinks sized so that outputs can fall within 1.4 ns. The own row
        cm_diff_error_mv (3 mV) on ``detect`` misses at ff_hot (-11.3 mV) and
-       ss_cold (-6.0 mV) (``horim:review:differential_cm``).
+       ss_cold (-6.0 mV) (``horim:review:differential_cm``). Revision 3:
+       1.15 mV to 2.84 mV at four corners and 3.02 mV at ss_hot
+       (``cm_control:spec:cm_diff_error_mv/schematic``, Section 10, K1).
    * - R3
      - The sign from input CM to VFF is not defined. Exchanging X+ and X-
        in both views passes every row, yet drives stage N+1 the wrong way.
@@ -258,7 +263,8 @@ not built yet. They are listed in the following table.
      - HORIM's budget counts the sensors' recharge current from the sizes.
        Done in ``horim size``, but the model gives 95 uA to 108 uA where the
        bench measures 129 uA to 147 uA (finding D5,
-       ``horim:review:sensor_current``).
+       ``horim:review:sensor_current``). Revision 3: the model is within
+       14 % of the bench's split in every group (Section 10, G7).
    * - R9
      - At the same 0.6 V input, sensor P and sensor RP differ by 10 mV at
        ss -40 C, because the input of P steps at the start of the hold
@@ -315,8 +321,10 @@ of each case in the built ``detect`` is listed in the following table.
 ================================
 
 Sizing and simulating ``detect`` found the following. Each was checked
-with the benches of doc/detect.rst, Section 10, and the studies of its
-Sections 8 and 9.
+with the benches and the studies of doc/detect.rst as it stood before
+revision 3. The section numbers of doc/detect.rst cited in Sections 4 to 8
+are those of that version; its studies are now Section 10 of the
+document, and Sections 1 to 9 describe revision 3.
 
 .. list-table::
    :header-rows: 1
@@ -352,7 +360,11 @@ Sections 8 and 9.
      - 4 uA sinks halve the shift at tt (6.7 mV). Open: an enable of the
        followers after the latest package, with a sampler that does not
        couple the outputs, is the next design step
-       (``horim:review:sensor_timing``).
+       (``horim:review:sensor_timing``). Revision 3: the outputs of the two
+       followers of Section 10 still come down through their sinks alone,
+       and detect_sweep gives an arrival shift of 1.46 mV, 2.40 mV and
+       3.00 mV at tt, ff_cold and ff_hot against 1 mV (K3), so the finding
+       stays open (``horim:review:sensor_timing``).
    * - D4
      - At ss_cold and ss_hot the offset (-21.2 mV and -11.2 mV) and the CM
        sensitivity (19.8 mV and 10.9 mV) stay large. At ss_cold the
@@ -364,7 +376,12 @@ Sections 8 and 9.
        pending). Opening the VRST side after the VREF side is on and wider
        plate gates bring the ss_cold offset to -8.9 mV at 20 uA more
        (doc/detect.rst, Section 8); a VREF switch with a constant gate
-       drive is the next step.
+       drive is the next step. Revision 3: the identical plate networks of
+       Section 10 (K2) bring the offset without mismatch in detect_sweep to
+       -1.12 mV at ss_cold and -0.31 mV at ss_hot, while the CM sensitivity
+       of 8.55 mV at ss_cold (3.24 mV at ss_hot) against 3 mV stays open
+       where HORIM gives the sample TGs 20 kOhm
+       (``horim:review:sampler_switches``).
    * - D5
      - HORIM's current model gives 95 uA to 108 uA, the bench 129 uA to
        147 uA. The model leaves out clock-node wiring and drain
@@ -374,7 +391,9 @@ Sections 8 and 9.
        (doc/detect.rst, Section 6) puts the miss in the clock drivers: the
        PR drivers draw 34 uA against 11.8 uA modelled and the clamp drivers
        31 uA against 13.1 uA, while the follower lines are 9 uA below the
-       model.
+       model. Revision 3: closed, because HORIM's budget of Section 10
+       agrees with the bench's split by group within 14 % at every corner
+       (studies/detect/rev3/supply_split.sh, G7).
    * - D6
      - VPRE does not hold its level. While PR is high the four sinks pull
        the preset outputs and VPRE down, and the flipped follower sources
@@ -385,7 +404,8 @@ Sections 8 and 9.
      - Closed by the always-on sensors of Section 8, which have no preset
        and no VPRE. Before that, sinks switched off during PR held VPRE to
        its generator but changed the rows little (n4g, doc/detect.rst,
-       Section 9).
+       Section 9). Revision 3: the form of Section 10 has no preset and no
+       VPRE either, so the finding stays closed.
    * - D7
      - The kick on the reference plates comes from the followers' own
        bootstrap. When a follower starts, its gate rises by about half of
@@ -413,7 +433,10 @@ Sections 8 and 9.
        starting the followers inside PR, while the ADC still drives the
        node, keeps the bootstrap and its gate window off the node, but then
        the outputs must follow the falling node, which needs some 18 uA a
-       follower for the settling of D8.
+       follower for the settling of D8. Revision 3: closed, because every
+       detect bench now drives floating 1 pF nodes loaded by HORIM's C_L,
+       and the lift in detect_sweep lies within 0.14 mV to 0.25 mV of a
+       straight line at every corner (Section 10, K4).
    * - D8
      - The flying-capacitor sampler settles a differential disturbance
        with about 0.9 ns at tt: CF1 in a loop of about 16 kOhm, mostly the
@@ -427,7 +450,13 @@ Sections 8 and 9.
        first: a sampler in which the sensors do not settle differentially
        through the flying capacitors within P1, for example each output
        sampled on its own capacitor against a fixed level, with the
-       flying connection made in the sharing phase.
+       flying connection made in the sharing phase. Revision 3: P1 now
+       starts 2.4 ns into the period and the rows are read two P1s after
+       each step, but the flying caps still keep about 39 % of the last
+       sample in a probe on the first hand netlist and 24 % to 42 % by
+       HORIM on the committed one, so the
+       finding stays open (``horim:review:sampler_settling``,
+       ``horim:detect:carry``).
 
 
 8. Review of the always-on sensors
@@ -457,7 +486,13 @@ findings are listed in the following table, most serious first.
        D8).
      - Open; the rows stay on pending with the figures of doc/detect.rst,
        Section 7. The sink is a target of design/detect.toml, not sized
-       from a settling model.
+       from a settling model. Revision 3: HORIM now chooses the sinks with a
+       slew and settling model, yet the rows of Section 10 still miss the
+       arrival shift at tt and the ff corners (up to 3.00 mV in
+       detect_sweep), the CM sensitivity at the ss corners (up to 8.55 mV in
+       detect_sweep) and the false CM error at ss_hot (3.02 mV in cm_diff),
+       and D3 and D8 stay open (``horim:review:sensor_timing``,
+       ``horim:review:sampler_settling``).
    * - A2
      - The gates rise above VDD. When the node is reset from 0.25 V to
        VRST in 10 ps, the clamped gate of a signal sensor peaks at 1.59 V
@@ -469,26 +504,36 @@ findings are listed in the following table, most serious first.
        gates, whose plates were kicked while floating (D7).
      - Open (``horim:review:gate_overshoot``). No bench or row holds the
        peak gate voltage yet; the reset edge of the ADC and the kit's
-       voltage limits for sg13_lv devices set what is allowed.
+       voltage limits for sg13_lv devices set what is allowed. Revision 3:
+       closed by the own row gate_peak_v of charge_load, which reads 1.25 V
+       to 1.27 V at the five corners against 1.3 V (Section 10, W5).
    * - A3
      - The floating-node lift of D7 is smaller but not gone: 15 mV, 10 mV
        and 5 mV at 0.35 V, 0.6 V and 0.85 V in the study variant c_vdd8 at
        tt (studies/detect/float_nodes.sp), against 30 mV to 40 mV in the
        first netlist. Its spread over the levels is larger than the CM
        sensitivity row would allow if the row used floating nodes.
-     - Open (``horim:review:bootstrap_kick``); float_nodes has not been
-       run on the committed netlist at every corner.
+     - Revision 3: closed as D7 (Section 10, K4). Before: open
+       (``horim:review:bootstrap_kick``); float_nodes has not been
+       run on the committed netlist at every corner. Revision 3: closed as
+       D7, since the floating-node benches of Section 10 measure the lift
+       and find it linear within 0.25 mV at every corner (K4).
    * - A4
      - ``detect`` has no enable. With the drain switches gone only IBIAS
        stops the followers, and the sinks are 16 times IBIAS, so the
        power-down current rests on IBIAS being pulled fully to VSS.
      - Open (``horim:stretch:pd_current_ua``); the constant-gm bias and
-       its power-down come with the error amplifier.
+       its power-down come with the error amplifier. Revision 3: the bias
+       now exists with its EN input and feeds IBDET, but ``detect`` still
+       has no enable of its own, and the power-down row stays open
+       (``horim:stretch:pd_current_ua``).
    * - A5
      - HORIM's current model gives 60 uA to 63 uA against 104 uA to 116 uA
        in the bench; the clock lines are 2 to 3 times low, as before (D5).
        The cell meets its 130 uA line in the bench.
-     - Open (``horim:review:sensor_current``).
+     - Open (``horim:review:sensor_current``). Revision 3: closed as D5,
+       with HORIM's total of 100.0 uA to 120.4 uA against 93.3 uA to
+       119.3 uA in the bench split (Section 10, G7).
    * - A6
      - HORIM's VREF current (1.4 uA at 0.6 V) is about a quarter of the
        bench's; its kc_eff of 0.91 is higher than the bench's 0.73 to
@@ -518,7 +563,8 @@ findings are listed in the following table, most serious first.
      - charge_spread_fc and charge_step_fc (doc/detect.rst, Section 7) and
        the fault clamp_without_pt, which now gives 1.31 fC to 1.78 fC at
        the five corners against the 1 fC row (faults stage of the run of
-       doc/detect.rst, Section 7).
+       doc/detect.rst, Section 7). Revision 3: the clamp of C is held by
+       the latch, and the fault is no longer caught (Section 10, G8).
 
 9. Review of the amplifier's form
 =================================
@@ -619,3 +665,249 @@ listed in the following table, most serious first.
      - The lift diode sits at 41 mV (ff_hot) and 114 mV (ss_hot), below
        saturation, so VL there is set by leakage-level currents.
      - Accepted: the output CM holds at 0.47 V to 0.53 V; part of F1.
+
+10. Revision 3 of the detector
+==============================
+
+Revision 3 of the plan replaced the four sensors of Sections 7 and 8 by a
+CM-averaging pair of followers (Sections 4.1, 4.2 and 4.6 of the plan).
+Sensor C has its gate coupled to INP and INN through two half caps and
+sensor R to two reference plates, and all four caps reach their sources
+through identical plate networks. The clamp of C is held by a latch, and P1
+runs from 2.4 ns to 3.35 ns at the end of the hold window. This section
+gives the cover of the findings that came with the revision (K1 to K4 from
+the probes that led to it, W1 to W5 from a reading of the revised plan) and
+the cases that building the form found. It is the designer's own study,
+made while the form was sized and built, and not an independent review.
+
+The bench figures are from ``signoff sim --schematic`` on the committed
+netlist (runs of 2026-12-21, 13:28 to 13:34), and the figures per level
+from studies/detect/rev3/figures.py on the logs of those runs. HORIM's
+figures are from its sizing report (build/horim/detect_report.txt), and the
+study figures from the hand netlists and scripts of studies/detect/rev3.
+Figures are at tt unless a corner is named.
+
+The findings of the revision are listed in the following table, each with
+the change made in ``detect`` and the run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - No.
+     - Finding or failing case
+     - Change and cover
+   * - K1
+     - The differential input reached four nonlinear followers before the
+       flying caps averaged their outputs, and the false CM error of the
+       four-sensor form reached 11.3 mV.
+     - Sensor C takes INP and INN through two half caps of 80.9 fF, sensor R
+       takes the reference plates PLRP and PLRN, and two followers replace
+       the four. In cm_diff the false CM error is 1.15 mV (ff_hot) to
+       3.02 mV (ss_hot), so the +/-3 mV row is met at four corners and
+       missed by 0.02 mV at ss_hot
+       (``cm_control:spec:cm_diff_error_mv/schematic``). The charge spread
+       in charge_load is 0.16 fC to 0.60 fC against 1 fC.
+   * - K2
+     - Only the reference plates reached their sources through a switch that
+       opened with the clamps, so the signal and reference gates were
+       released into different impedances, which gave about 10 mV of offset
+       at four corners.
+     - All four caps reach their sources through the same network of a reset
+       PMOS to VRST, a transmission gate to the source and a dummy
+       transmission gate of the same size. In detect_sweep the offset
+       without mismatch is -0.31 mV (ss_hot) to -1.34 mV (ff_cold), inside
+       the +/-2 mV row at every corner.
+   * - K3
+     - The flying caps were joined to the outputs while the sinks were still
+       pulling them down, and the difference settled through a loop of about
+       0.9 ns, which gave an arrival shift of 3.6 mV to 5.3 mV.
+     - P1 starts 2.4 ns into the period. HORIM trades the sink units with
+       kc, CF and the sample TGs against its targets for settling, carry and
+       offset inside the 130 uA line. In detect_sweep the arrival shift is
+       0.49 mV (ss_hot) to 3.00 mV (ff_hot), so the 1 mV row misses at tt
+       (1.46 mV), ff_cold (2.40 mV) and ff_hot
+       (``cm_control:spec:detect_arrival_shift_mv/schematic``). By HORIM the
+       outputs of the 40 um^2 followers slew on 8 sink units and settle
+       2.6 ns to 3.6 ns after the late package, against the 0.8 ns window
+       before P1 (``horim:review:sensor_timing``, ``horim:detect:settle``).
+   * - K4
+     - The detect benches drove the nodes from ideal sources, so a sensor
+       that lifted a floating node went unseen, which hid 6 mV to 7 mV of
+       offset and CM sensitivity on the four-sensor form.
+     - Every detect bench drives floating 1 pF nodes, with a 100 Ohm reset
+       switch in PR, a current ramp as the package, a 50 Ohm charge-out in
+       PT and a bare pair beside. The package is set for a node loaded by
+       HORIM's C_L, VREF sits at the level, and the tolerances are .option
+       lines. HORIM gives C_L as 65.7 fF a node, and in detect_sweep the
+       lift over VRST minus the level gives 64.9 fF to 65.4 fF from 0.35 V
+       to 0.6 V. The lift lies within 0.14 mV (ff_hot) to 0.25 mV (ff_cold)
+       of a straight line at each corner. At 0.85 V the lift is only about
+       2.5 mV and its constant part sets the quotient (47 fF to 54 fF). C_L
+       is about twice the 34 fF of the probe in Section 4.1 of the plan.
+   * - W1
+     - An amplifier pair sized for its own offset share puts 200 fF to
+       300 fF across X+ and X-, which lowers kf and the path gain and raises
+       the amplifier's input-referred share above what the 8 mV offset row
+       allows.
+     - The benches load X+ and X- with the netlist of error_amp, and HORIM
+       prints every offset share for every candidate. In detect_sweep the
+       path gain G0 is 0.176 to 0.190 at four corners and 0.157 at ss_cold.
+       HORIM gives 0.207 at tt for a reading two P1s after a step, and the
+       bench's 0.190 is 8 % below it. By HORIM the amplifier's share is
+       2.73 mV to 3.72 mV sigma at the input, and the block's 3 sigma comes
+       to 10.4 mV to 13.4 mV against the 8 mV row. The offset bench of the
+       block is not built (``cm_control:spec:offset_mv``), and the follower
+       offset storage of Section 4.2 of the plan is not part of this form.
+   * - W2
+     - Followers large enough for their offset share (about 28 um^2) raise
+       the gate load that Cc, the clamps and the plate networks must match,
+       and the detect current with it.
+     - HORIM keeps only the candidates inside the 130 uA line and the VREF
+       line, takes among them the one with the fewest missed targets and
+       then the least offset, and fails the sizing when none fits. The
+       followers are 20 um / 2 um in 10 fingers (40 um^2). In cm_diff the
+       supply current is 94.6 uA (ss_cold) to 123.0 uA (ff_hot) against
+       130 uA, and HORIM gives 100.0 uA to 120.4 uA. HORIM's list of missed
+       targets keeps the followers' share at ff_hot, 1.46 mV sigma against
+       1.4 mV (``horim:detect:follower_sigma``), and the offset of the
+       detector misses its row (G6).
+   * - W3
+     - P1 ended 50 ps before PT, and the PMOS halves of the sample gates,
+       driven through an inverter, turn off up to 80 ps after P1 falls at
+       ss, so the 50 Ohm charge-out could start while they still conduct.
+     - P1 runs from 2.4 ns to 3.35 ns, and detect_sweep prints the margin
+       from the sample gates' turn-off to PT at every level. The margin is
+       159 ps (ss_hot) to 171 ps (ff_cold and ff_hot). No row holds it.
+   * - W4
+     - The flying-cap plates' parasitics are charged to the sensor level in
+       P1 and shared onto X, so the CM of X moves over the input range and
+       can take the amplifier's pair or tail out of saturation, which ea_ac
+       at VCMA does not see.
+     - HORIM computes the X CM after the sharing at both ends of the range
+       at every corner and checks the stack of error_amp there, and
+       detect_sweep prints the X CM at every level. The bench gives 0.37 V
+       (ss_cold, 0.35 V) to 0.69 V (ff_hot, 0.85 V), above HORIM's 0.31 V to
+       0.60 V (G4). At HORIM's levels the tail of error_amp keeps 33 mV at
+       ff_hot and 34 mV at ss_hot above saturation against 50 mV, and the
+       check has not been run at the bench's higher levels
+       (``horim:detect:x_cm``).
+   * - W5
+     - PT and PR abut, so a clamp made from PT or PR opens for the skew
+       between the two edges while the reset lifts the node, and the gate
+       rises by about 0.1 V more for 25 ps of skew.
+     - The clamp of C is driven from a NOR latch that PT sets and PR clears,
+       and the clamp of R from the same gates with VSS in place of the latch
+       output, so both open one NOR delay after PR falls. HORIM gives a
+       latch margin of 0.47 ns to 0.50 ns. The own row gate_peak_v of
+       charge_load reads 1.25 V to 1.27 V at the five corners against 1.3 V.
+
+Building the form found eight more cases. They are listed in the following
+table, each with the change made or with the key under which it stays open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - No.
+     - Finding or failing case
+     - Change and cover
+   * - G1
+     - In the first hand netlist (6 um / 12 um plate TGs without dummies)
+       the TGs' turn-on charge after PR landed on the floating nodes and
+       pulled them down by a constant 6.5 mV to 8 mV, about 7 fC, at every
+       level (studies/detect/rev3/hand.spice).
+     - Each plate TG has a complementary dummy TG of the same size with
+       source and drain on the source node, driven by the opposite phases.
+       The node error fell to -0.45 mV in hand_a.spice. A half-size dummy on
+       the reset PMOS as well overcompensated to -3.9 mV (hand_b.spice) and
+       was dropped. On the committed netlist the pull is part of the lift
+       that detect_sweep prints (K4), and the offset without mismatch holds
+       at every corner (K2).
+   * - G2
+     - With the reset PMOS opened one gate after PR, together with the
+       clamps, the plates floated for three to four gate delays until the
+       TGs conducted. The clamps' release charge then lifted gates and
+       plates by up to 90 mV, to a gate peak of 1.28 V (a probe in
+       studies/detect/rev3).
+     - The PR chain opens the clamps after one gate, the reset PMOS after
+       three and the two halves of the TG after four and five, so the plates
+       float for one gate delay only. The probe then gave gate peaks of
+       1.22 V to 1.23 V, and gate_peak_v of charge_load holds the committed
+       netlist at 1.25 V to 1.27 V (W5).
+   * - G3
+     - The flying caps keep about 39 % of the last sample through P1 (a
+       probe on the first hand netlist, one P1 after a step reading 2.81 mV
+       and two reading 3.91 mV). The time constant of the P1 loop is 2 CF (R_TG
+       + 2/gm), in which the followers' 1/gm at 8 uA to 16 uA dominates.
+     - The benches detect_sweep and detect_offset read the gain and the
+       error two P1s after each step. HORIM models the carry as (1 - kf)
+       exp(-(P1 - one gate delay) / tau) and gives 24 % (ff_hot) to 42 %
+       (ss_cold) against its 2 % target, which no candidate inside the line
+       reaches. Open (``horim:review:sampler_settling``,
+       ``horim:detect:carry``).
+   * - G4
+     - The turn-off charge of the sample TGs lifts the floating flying-cap
+       plates at the end of P1, to 1.0 V with 8 um / 16 um TGs, and the
+       plates' parasitics share the lift onto X. In the study X sat at
+       0.45 V to 0.69 V after the sharing against a VCMA of 0.25 V to 0.50 V
+       (hand netlists of studies/detect/rev3).
+     - Dummies on the sample gates moved the X CM by 10 mV to 50 mV only and
+       were not kept. On the committed netlist detect_sweep gives 0.37 V to
+       0.69 V. HORIM divides the X CM between VCMA and the sensor level on
+       the plates, has no term for the turn-off charge and gives 0.31 V to
+       0.60 V. Open with W4 (``horim:detect:x_cm``).
+   * - G5
+     - The followers' bulk is on VSS. While the gate holds still and the
+       output slews, the bulk share of the follower's channel charge moves
+       with the source and loads the output, so the 40 um^2 followers slow
+       their own outputs on the sinks. The first HORIM model left this load
+       out.
+     - HORIM's output load counts the source junction and 0.2 of the
+       follower's intrinsic cgg as the bulk share, with the sink drains and
+       the sample TGs, 39.2 fF (ss_cold) to 49.3 fF (ff_hot). It gives
+       2.6 ns to 3.6 ns of slew and settling after the late package (K3).
+       The arrival shift in detect_sweep is largest at the ff corners, where
+       HORIM's settling is shortest, so the model does not yet explain the
+       order of the corners. Open (``horim:detect:settle``,
+       ``horim:review:sensor_timing``).
+   * - G6
+     - By HORIM the mismatch of the sinks, not of the followers, sets most
+       of the detector's offset. In detect_offset the sigma of 40 samples is
+       3.15 mV (mean -1.4 mV, -10.84 mV to +8.04 mV at 3 sigma) against
+       +/-5 mV. HORIM gives 2.25 mV, of which 1.75 mV comes from the sinks,
+       1.34 mV from the followers, 0.18 mV from the switches and 0.40 mV
+       from the rest.
+     - HORIM prints the shares of the sinks and the switches for every
+       candidate. The bench's sigma is 40 % above HORIM's, and no run has
+       split it by device yet. Open
+       (``cm_control:spec:detect_offset_mv/schematic``), with the change
+       left to the next issue.
+   * - G7
+     - On the first HORIM netlist HORIM's C_L was 40 fF against the bench's
+       49 fF to 52 fF, because the TG channel was left out. The plate TGs
+       were too slow in PT there, and the charge spread reached 4.48 fC at
+       ss_cold and 3.14 fC at ss_hot against 1 fC. Until the last model
+       change HORIM's plate and PR-chain line read 22 % to 26 % above the
+       bench split.
+     - C_L counts the TG channel, 65.7 fF against 64.9 fF to 65.4 fF in
+       detect_sweep (K4). The plate TGs are sized for 14 time constants
+       within PT, and charge_load gives 0.16 fC to 0.60 fC. The budget takes
+       the plate devices at their levels and pairs the TG channels with
+       their dummies, and every group now lies within 14 % of the bench
+       split (studies/detect/rev3/supply_split.sh), the largest at the
+       plates at ss_cold. kc_eff is 0.650 by HORIM against 0.659 in a probe
+       at tt.
+   * - G8
+     - The fault clamp_without_pt, which drives the clamp of C from PR
+       alone, no longer fails charge_spread_fc. On the committed netlist the
+       spread is 0.23 fC at tt and 0.45 fC at ss_cold with the fault against
+       0.24 fC and 0.60 fC without it (studies/detect/rev3/run.sh on the
+       patched netlist), and on the first HORIM netlist 0.57 fC against
+       1.15 fC. A gate of C that floats in PT follows the average of the two
+       nodes and moves only the CM charge. With the clamp on, the plate TG
+       carries Cc/2 in PT, so the TG's level-dependent lag shows more with
+       the clamp than without it.
+     - Open (``cm_control:faults:clamp_without_pt``). The case is listed in
+       tests/misses.md, and a fault and a row that fit the CM-averaging
+       sensor are still to be chosen.

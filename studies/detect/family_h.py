@@ -6,7 +6,7 @@
 #
 # Writes build/detect_study/netlists/NAME.spice, each a copy of
 # netlist/detect.spice (the always-on sensors, h1) with the changes named in
-# VARIANTS applied in order (doc/detect.rst, Section 9).
+# VARIANTS applied in order (doc/detect.rst, Section 10.4).
 
 import os
 import sys

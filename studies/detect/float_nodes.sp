@@ -8,6 +8,9 @@ float_nodes  detected error of detect with floating 1 pF charge nodes
 * level, X+ - X- at the end of the second sharing and the lift of INP over
 * a bare node at the end of P1.
 
+* The four-sensor form of this study is no longer built: detect_bias.sp
+* and its netlist are gone, so the deck runs only on a checkout before
+* revision 3. The floating-node study of revision 3 is studies/detect/rev3/.
 .include $ROOT/build/horim/detect_bias.sp
 .param level = 0.6
 

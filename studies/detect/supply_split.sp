@@ -7,6 +7,9 @@
 * VMB bias, VMPR PR and PT drivers (and delay chains), VMCL clamp drivers,
 * VMP1 P1 drivers, VMD drain switches (the followers' current), VMO the
 * rest. Level 0.6 V, e = 0, averages over the fifth and sixth periods.
+* The four-sensor form of this study is no longer built: detect_bias.sp
+* and its netlist are gone, so the deck runs only on a checkout before
+* revision 3. The floating-node study of revision 3 is studies/detect/rev3/.
 .include $ROOT/build/horim/detect_bias.sp
 .param level = 0.6
 vvdd  VDD   0 {vdd}

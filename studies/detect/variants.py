@@ -7,7 +7,7 @@
 # Writes build/detect_study/netlists/NAME.spice, each a copy of
 # base_detect.spice with the changes named in VARIANTS applied in order, and
 # the netlists of COMMITTED, copies of n4_detect.spice with the changes
-# named there (doc/detect.rst, Sections 8 and 9).
+# named there (doc/detect.rst, Sections 10.1 to 10.4).
 
 import os
 import re

@@ -7,6 +7,9 @@
 * and late.txt with INP, the P sensor's gate and output, the RP sensor's
 * gate and output, the RP plate, X+ - X- and the voltage across CF1, and
 * prints the highest gate voltages of P and RP after the first period.
+* The four-sensor form of this study is no longer built: detect_bias.sp
+* and its netlist are gone, so the deck runs only on a checkout before
+* revision 3. The floating-node study of revision 3 is studies/detect/rev3/.
 .include $ROOT/build/horim/detect_bias.sp
 .param level = 0.35
 .param tshift = 0

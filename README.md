@@ -17,9 +17,11 @@ adjust stage (`horim size`), the Gm prediction for every DAC code and corner
 own checks `horim check centroid` and `horim check guard-ring`) and
 `cm_adjust`, its core drawn by cells/cm_adjust_core.py and placed above the
 array by `horim compose cm-adjust`. The charge sensors and the sampler form
-the cell `detect`, sized by `horim size` and held to its own rows on the
-schematic by the benches charge_load, detect_sweep and cm_diff; it is not
-laid out yet (doc/detect.rst). Schematics come from `horim netlist`. The
+the cell `detect` (two CM-averaging sensors, revision 3), sized by
+`horim size` against the error amplifier and the bias, and held to its own
+rows on the schematic by the benches charge_load, detect_sweep, cm_diff and
+detect_offset on floating charge nodes; it is not laid out yet
+(doc/detect.rst). Schematics come from `horim netlist`. The
 last line of `signoff run` is SIGNOFF OPEN, not SIGNOFF PASS: what is not
 built or not met yet is listed in signoff/pending.
 
