@@ -300,6 +300,12 @@ impl State {
     pub fn margins(&self) -> [(&'static str, f64); 5] {
         [("pair", self.pair_margin), ("tail", self.tail_margin), ("bleed", self.bleed_margin), ("follower sink", self.sink_margin), ("replica tail", self.replica_margin)]
     }
+
+    /// The device closest to saturation; a NaN margin is taken, so that a
+    /// check on it fails.
+    pub fn least_margin(&self) -> (&'static str, f64) {
+        self.margins().iter().cloned().fold(("", f64::INFINITY), |w, m| if m.1 < w.1 || m.1.is_nan() { m } else { w })
+    }
 }
 
 fn diode(slice: &Slice, fingers: u32, current: f64) -> Result<f64, Error> {
@@ -816,6 +822,21 @@ mod tests {
             replica_margin: 0.2,
             supply: 20e-6,
         }
+    }
+
+    #[test]
+    fn the_least_margin_is_taken_in_either_order_and_a_nan_is_kept() {
+        let mut s = state("tt");
+        s.tail_margin = 0.031;
+        s.sink_margin = 0.029;
+        assert_eq!(s.least_margin(), ("follower sink", 0.029));
+        s.tail_margin = 0.029;
+        s.sink_margin = 0.031;
+        assert_eq!(s.least_margin(), ("tail", 0.029));
+        s.bleed_margin = f64::NAN;
+        let (device, margin) = s.least_margin();
+        assert_eq!(device, "bleed");
+        assert!(margin.is_nan());
     }
 
     fn prediction() -> CornerPrediction {

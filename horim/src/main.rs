@@ -256,8 +256,8 @@ fn x_cm_report(options: &Options, tables: &cm_adjust::Tables, amplifier: &error_
         for x_cm in [r.x_cm_low, r.x_cm_high] {
             let cell = match error_amp::analyse(amplifier, &targets, tables, b, x_cm - r.vcma) {
                 Ok(state) => {
-                    let (device, margin) = state.margins().iter().cloned().fold(("", f64::INFINITY), |w, m| if m.1 < w.1 { m } else { w });
-                    if margin < limit {
+                    let (device, margin) = state.least_margin();
+                    if !(margin >= limit) {
                         missed.push(format!("error_amp at {}: {} is {:.0} mV above saturation with X at {:.3} V, below {:.0} mV", b.corner.name, device, 1e3 * margin, x_cm, 1e3 * limit));
                     }
                     format!("{:.0} ({})", 1e3 * margin, device)

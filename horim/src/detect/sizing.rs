@@ -5,7 +5,7 @@
 use super::model::{evaluate, follower_state, gate_load, settling, LevelState};
 pub use super::model::Load;
 use super::model::{largest, smallest, CornerResult, Tables};
-use super::{describe, fingers, snap, Cap, DetectSizes, PlateSizes, Pair, SamplerSizes, SensorSizes, Targets};
+use super::{describe, fingers, snap, Cap, DetectSizes, Limits, PlateSizes, Pair, SamplerSizes, SensorSizes, Targets};
 use crate::device::VDD;
 use crate::Error;
 
@@ -180,32 +180,57 @@ pub fn size(targets: &Targets, tables: &Tables, loads: &[Load]) -> Result<Sizing
         }
     }
 
-    // within the supply and VREF lines, fewest misses, then the least offset
-    let limits = &targets.limits;
-    let fits = |c: &Candidate| c.worst_total().budget.total() <= limits.supply_max_ua && c.results.iter().all(|r| r.vref_low_ua <= limits.vref_current_max_ua);
-    let chosen = (0..candidates.len())
-        .filter(|&k| fits(&candidates[k]))
-        .min_by(|&a, &b| {
-            let key = |c: &Candidate| (c.misses(targets).len(), c.nominal().sigma_mv());
-            let (ka, kb) = (key(&candidates[a]), key(&candidates[b]));
-            ka.0.cmp(&kb.0).then(ka.1.partial_cmp(&kb.1).unwrap_or(std::cmp::Ordering::Equal))
-        })
-        .ok_or_else(|| {
-            let best = smallest(&candidates, |c| c.worst_total().budget.total()).unwrap();
-            let w = best.worst_total();
-            Error::from(format!(
-                "detect: no candidate keeps within {} uA; the least draws {:.1} uA at {} (kc {}, CF {}u, {} sink units)",
-                limits.supply_max_ua,
-                w.budget.total(),
-                w.corner.name,
-                best.kc,
-                best.flying_side,
-                best.sink_m
-            ))
-        })?;
+    let standings: Vec<Standing> = candidates.iter().map(|c| Standing::of(c, targets)).collect();
+    let chosen = choose(&standings, &targets.limits)?;
     let sizes = candidates[chosen].sizes.clone();
     sizes.check()?;
     Ok(Sizing { results: candidates[chosen].results.clone(), sizes, candidates, chosen })
+}
+
+/// What the choice reads of one candidate.
+#[derive(Clone, Debug)]
+pub(crate) struct Standing {
+    pub label: String,
+    pub worst_ua: f64,
+    pub worst_corner: String,
+    pub vref_ua: f64,
+    pub misses: usize,
+    pub sigma_mv: f64,
+}
+
+impl Standing {
+    fn of(c: &Candidate, targets: &Targets) -> Standing {
+        let w = c.worst_total();
+        Standing {
+            label: format!("kc {}, CF {}u, {} TG units, {} sink units", c.kc, c.flying_side, c.tg_units, c.sink_m),
+            worst_ua: w.budget.total(),
+            worst_corner: w.corner.name.clone(),
+            vref_ua: c.results.iter().map(|r| r.vref_low_ua).fold(f64::NEG_INFINITY, |a, b| if b.is_nan() || b > a { b } else { a }),
+            misses: c.misses(targets).len(),
+            sigma_mv: c.nominal().sigma_mv(),
+        }
+    }
+}
+
+/// Within the supply and VREF lines, the fewest missed targets, then the
+/// least predicted block offset; a candidate with a NaN figure is never
+/// chosen.
+pub(crate) fn choose(standings: &[Standing], limits: &Limits) -> Result<usize, Error> {
+    let fits = |s: &Standing| s.worst_ua <= limits.supply_max_ua && s.vref_ua <= limits.vref_current_max_ua && s.sigma_mv.is_finite();
+    let sigma = |s: &Standing| s.sigma_mv;
+    (0..standings.len())
+        .filter(|&k| fits(&standings[k]))
+        .min_by(|&a, &b| {
+            let (sa, sb) = (&standings[a], &standings[b]);
+            sa.misses.cmp(&sb.misses).then(sigma(sa).partial_cmp(&sigma(sb)).unwrap_or(std::cmp::Ordering::Equal))
+        })
+        .ok_or_else(|| match smallest(standings, |s| s.worst_ua) {
+            Some(least) => Error::from(format!(
+                "detect: no candidate keeps within {} uA and {} uA of VREF; the least draws {:.1} uA at {} ({})",
+                limits.supply_max_ua, limits.vref_current_max_ua, least.worst_ua, least.worst_corner, least.label
+            )),
+            None => Error::from("detect: no candidate to choose from"),
+        })
 }
 
 // ---------------------------------------------------------------------------
@@ -469,6 +494,43 @@ mod tests {
             set(&mut s[0], f64::NAN);
             assert_eq!(summary_misses(&s, &t).len(), 1);
         }
+    }
+
+    fn standing(label: &str, worst_ua: f64, misses: usize, sigma_mv: f64) -> Standing {
+        Standing { label: label.into(), worst_ua, worst_corner: "ff_hot".into(), vref_ua: 12.0, misses, sigma_mv }
+    }
+
+    #[test]
+    fn the_choice_keeps_within_the_lines_and_takes_the_fewest_misses_then_the_least_offset() {
+        let l = targets().limits;
+        // just over the supply line loses to a worse candidate just under it
+        let s = vec![standing("over", l.supply_max_ua * 1.001, 1, 2.0), standing("under", l.supply_max_ua * 0.999, 3, 4.0)];
+        assert_eq!(choose(&s, &l).unwrap(), 1);
+        // fewer misses beat a smaller offset, in both orders
+        let s = vec![standing("a", 100.0, 2, 3.0), standing("b", 100.0, 3, 2.0)];
+        assert_eq!(choose(&s, &l).unwrap(), 0);
+        let s = vec![standing("b", 100.0, 3, 2.0), standing("a", 100.0, 2, 3.0)];
+        assert_eq!(choose(&s, &l).unwrap(), 1);
+        // equal misses: the smaller offset, in both orders
+        let s = vec![standing("a", 100.0, 2, 3.0), standing("b", 100.0, 2, 2.9)];
+        assert_eq!(choose(&s, &l).unwrap(), 1);
+        let s = vec![standing("b", 100.0, 2, 2.9), standing("a", 100.0, 2, 3.0)];
+        assert_eq!(choose(&s, &l).unwrap(), 0);
+        // a VREF current just over its line and a NaN never win
+        let mut s = vec![standing("vref", 100.0, 0, 1.0), standing("nan", 100.0, 0, f64::NAN), standing("plain", 100.0, 1, 5.0)];
+        s[0].vref_ua = l.vref_current_max_ua * 1.001;
+        assert_eq!(choose(&s, &l).unwrap(), 2);
+        s[2].worst_ua = f64::NAN;
+        assert!(choose(&s, &l).is_err());
+    }
+
+    #[test]
+    fn no_candidate_within_the_line_fails_naming_the_least() {
+        let l = targets().limits;
+        let s = vec![standing("kc 0.6", 150.0, 0, 1.0), standing("kc 0.5", 140.0, 0, 1.0)];
+        let e = choose(&s, &l).unwrap_err().0;
+        assert!(e.contains("the least draws 140.0 uA at ff_hot (kc 0.5)"), "{}", e);
+        assert!(choose(&[], &l).unwrap_err().0.contains("no candidate"));
     }
 
     #[test]
