@@ -136,7 +136,7 @@ the plate, the junctions of the TG and its dummy and the channel of the TG,
 all at 0.6 V. It gives 65.7 fF at tt and 63.3 fF to 68.5 fF over the corners
 (build/horim/detect_report.txt). The benches take the tt figure from
 build/horim/detect_bench.sp and charge each node as 1 pF + C_L. In
-detect_sweep (sign-off run of 13:28, Section 8) the lift of INP over the
+detect_sweep (signoff sim run of 13:28, Section 8) the lift of INP over the
 bare node at the end of P1, divided by VRST minus the level, gives 64.9 fF
 to 65.4 fF at 0.35 V to 0.6 V at tt, within 1 % of HORIM. The same ratio at
 0.85 V is 51 fF, because it divides a lift of 2.6 mV by 50 mV and so
@@ -531,7 +531,7 @@ current and VSB. The outputs slew on the sink from the release level to the
 level of the lowest input and then settle on 1/gm. The windows, margins and
 timing are given in the following table (build/horim/detect_report.txt) with
 the limits that the sizing applies. The last three rows come from
-detect_sweep in the sign-off run of 13:28, over all levels and arrivals.
+detect_sweep in the signoff sim run of 13:28, over all levels and arrivals.
 
 .. list-table:: Headroom and timing per corner
    :header-rows: 1
@@ -808,7 +808,7 @@ is left in each new one, a step from e = 0 reads (1 - c^2) G two P1 later,
 G0 of detect_sweep and cm_diff is taken between the +20 mV and -20 mV
 samples, and the -20 mV step starts from a +20 mV sample that has not
 settled. The same carry then gives (1 - c^2)(1 - c^2/2) G, 0.199 at tt.
-G0 in the bench is 0.190 at tt (sign-off run of 13:28), 8 % below the first
+G0 in the bench is 0.190 at tt (signoff sim run of 13:28), 8 % below the first
 figure and 4 % below the second, with the same sign. The figures per corner
 are given in the following table.
 
