@@ -25,6 +25,8 @@ const CGS_SHARE: f64 = 0.8;
 
 pub struct Tables {
     mos: BTreeMap<(String, String), Table>,
+    // the candidates share followers and sinks, so their states repeat
+    states: std::cell::RefCell<BTreeMap<StateKey, LevelState>>,
 }
 
 impl Tables {
@@ -38,12 +40,12 @@ impl Tables {
                 }
             }
         }
-        Ok(Tables { mos })
+        Ok(Tables { mos, states: Default::default() })
     }
 
     #[cfg(test)]
     pub fn from_tables(tables: Vec<Table>) -> Tables {
-        Tables { mos: tables.into_iter().map(|t| ((t.device.clone(), t.corner.clone()), t)).collect() }
+        Tables { mos: tables.into_iter().map(|t| ((t.device.clone(), t.corner.clone()), t)).collect(), states: Default::default() }
     }
 
     /// A device of `units` parallel units at one corner.
@@ -191,18 +193,13 @@ impl LevelState {
 
 type StateKey = (String, u32, u32, u64, u64, u64);
 
-thread_local! {
-    // the candidates share followers and sinks, so their states repeat
-    static STATES: std::cell::RefCell<BTreeMap<StateKey, LevelState>> = std::cell::RefCell::new(BTreeMap::new());
-}
-
 pub(crate) fn follower_state(tables: &Tables, sizes: &DetectSizes, corner: &Corner, ibias: f64, vin: f64, vg: f64) -> Result<LevelState, Error> {
-    let key = (format!("{} {:?} {}", corner.name, sizes.sensor.follower, sizes.unit.w), sizes.diode_m, sizes.sensor.sink_m, ibias.to_bits(), vin.to_bits(), vg.to_bits());
-    if let Some(state) = STATES.with(|m| m.borrow().get(&key).cloned()) {
+    let key = (format!("{:?} {:?} {:?}", corner, sizes.sensor.follower, sizes.unit), sizes.diode_m, sizes.sensor.sink_m, ibias.to_bits(), vin.to_bits(), vg.to_bits());
+    if let Some(state) = tables.states.borrow().get(&key).cloned() {
         return Ok(state);
     }
     let state = solve_follower(tables, sizes, corner, ibias, vin, vg)?;
-    STATES.with(|m| m.borrow_mut().insert(key, state.clone()));
+    tables.states.borrow_mut().insert(key, state.clone());
     Ok(state)
 }
 

@@ -534,6 +534,18 @@ mod tests {
     }
 
     #[test]
+    fn the_fewest_units_that_settle_are_taken_and_none_fails_naming_the_last() {
+        // 1 ns over the units, so 4 units give 0.25 ns
+        let mut tau = |units: u32| Ok((1.0 / units as f64, "ss_cold".to_string()));
+        assert_eq!(units_for(0.25 * 1.001, 16, "clamp", &mut tau).unwrap(), 4);
+        assert_eq!(units_for(0.25 * 0.999, 16, "clamp", &mut tau).unwrap(), 5);
+        let e = units_for(0.05, 16, "clamp XMCP_*", &mut tau).unwrap_err().0;
+        assert!(e.contains("clamp XMCP_* of up to 16 fingers does not settle within 0.05 ns: 0.062 ns at ss_cold with 16 fingers"), "{}", e);
+        let mut broken = |_: u32| Ok((f64::NAN, "tt".to_string()));
+        assert!(units_for(1.0, 4, "plate TGs", &mut broken).is_err());
+    }
+
+    #[test]
     fn a_nan_figure_fails() {
         let mut s = summaries();
         s[0].plate_ns = f64::NAN;
