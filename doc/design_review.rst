@@ -585,8 +585,8 @@ runs that cover them.
      - With constant-gm currents and a flat gain, the drop across loads on
        VSS rises from 0.31 V (ss_cold) to 0.63 V (ff_hot): the follower's
        sink is in triode at ss_cold and no cascode fits at ff_hot.
-     - Loads to a lifted node (wide NMOS diode) and degenerated NMOS
-       bleeds; no cascode. HORIM's stack check at VCMA +/- 60 mV (65 mV
+     - Loads to a lifted node (NMOS diode) and degenerated NMOS bleeds;
+       no cascode. HORIM's stack check from VCMA to VCMA + 60 mV (56 mV
        worst) and ea_ac at five corners.
    * - E2
      - A VCMA tapped from the replica's load tracks the drop across RL but
@@ -632,8 +632,9 @@ listed in the following table, most serious first.
        device). With 27.5 fF flying capacitors and 6 fF of assumed plate
        parasitics, the reset kicks lifted VCMA from 0.347 V to 0.445 V at
        tt and left X 133 mV above the replica level.
-     - Open (horim:review:vcma_impedance); the benches ride the inputs on
-       VCMA through ideal sources and cannot see it.
+     - VCR, the replica's node, is buffered onto VCMA by a PMOS pair of
+       five units in unity gain, which sinks the reset charge; cm_path runs
+       the assembled path from enable (doc/error_amp.rst, Section 6).
    * - F4
      - EN low draws 1.75 uA at ff_hot and 0.215 uA at ss_hot: MN2 and the
        start-up sense device leak against the pull-ups of NX and SU, and
@@ -643,7 +644,9 @@ listed in the following table, most serious first.
      - The follower outputs sit 0.19 V to 0.25 V below the input CM of
        cm_adjust's sizing; its M2 margin falls to -35 mV to +8 mV and Gm(0)
        by 8 % to 15 %, which gm_codes cannot see.
-     - Open (horim:cm_adjust:input_cm).
+     - A lift diode of 3 fingers puts the follower outputs 60 mV to 100 mV
+       higher; cm_path holds the Gm of every code at the run's X CM
+       (horim:cm_adjust:input_cm while a row misses).
    * - F6
      - The NMOS mirror outputs of the bias run 24 % to 37 % high (DIBL at
        0.6 V to 0.9 V against 0.26 V on MN1); with the real bias Gm(0) at
@@ -664,7 +667,12 @@ listed in the following table, most serious first.
    * - F9
      - The lift diode sits at 41 mV (ff_hot) and 114 mV (ss_hot), below
        saturation, so VL there is set by leakage-level currents.
-     - Accepted: the output CM holds at 0.47 V to 0.53 V; part of F1.
+     - The lift diode of 3 fingers sits at 0.14 V to 0.34 V (HORIM).
+   * - F10
+     - In continuous operation each reset returned the sharing's charge
+       into VCMA, whose replica sits behind several hundred kOhm; VCMA and
+       X climbed for 400 ns to 600 ns until the tail left saturation.
+     - VCMA buffer (F3); the rows path_* of cm_path.
 
 10. Revision 3 of the detector
 ==============================

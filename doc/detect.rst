@@ -109,8 +109,9 @@ subcircuit.
      - reset level of the four plates
    * - VCMA
      - input
-     - 0.25 V to 0.50 V over the corners
-     - reset level of X+ and X- in P1, from the replica of ``error_amp``
+     - 0.25 V to 0.50 V over the corners (HORIM)
+     - reset level of X+ and X- in P1, from the VCMA buffer of
+       ``error_amp``, which sinks the reset charge
    * - PR, PT
      - input
      - 1.2 V logic, 250 MHz
@@ -136,7 +137,8 @@ the plate, the junctions of the TG and its dummy and the channel of the TG,
 all at 0.6 V. It gives 65.7 fF at tt and 63.3 fF to 68.5 fF over the corners
 (build/horim/detect_report.txt). The benches take the tt figure from
 build/horim/detect_bench.sp and charge each node as 1 pF + C_L. In
-detect_sweep (signoff sim run of 13:28, Section 8) the lift of INP over the
+detect_sweep (signoff sim run of 2026-12-21 13:28, on the netlists before
+the VCMA buffer of ``error_amp``) the lift of INP over the
 bare node at the end of P1, divided by VRST minus the level, gives 64.9 fF
 to 65.4 fF at 0.35 V to 0.6 V at tt, within 1 % of HORIM. The same ratio at
 0.85 V is 51 fF, because it divides a lift of 2.6 mV by 50 mV and so
@@ -149,8 +151,8 @@ supplies their charge, a current that grows as the level falls. The bias
 current and the VREF current are given in the following table. The figures
 of HORIM are from
 build/horim/detect_report.txt, the IBIAS of the bench from the supply split
-of Section 7 and the VREF current of the bench from cm_diff (sign-off run of
-13:28), which measures at 0.6 V only.
+of Section 7 and the VREF current of the bench from cm_diff (signoff sim
+run of 13:28, before the VCMA buffer), which measures at 0.6 V only.
 
 .. list-table:: Bias and reference currents (uA)
    :header-rows: 1
@@ -531,7 +533,9 @@ current and VSB. The outputs slew on the sink from the release level to the
 level of the lowest input and then settle on 1/gm. The windows, margins and
 timing are given in the following table (build/horim/detect_report.txt) with
 the limits that the sizing applies. The last three rows come from
-detect_sweep in the signoff sim run of 13:28, over all levels and arrivals.
+detect_sweep in the signoff sim run of 13:28 (before the VCMA buffer), over
+all levels and arrivals; cm_path prints the X CM of the running path
+(doc/error_amp.rst, Section 6).
 
 .. list-table:: Headroom and timing per corner
    :header-rows: 1
@@ -686,25 +690,25 @@ detect_sweep in the signoff sim run of 13:28, over all levels and arrivals.
      - 0.271
    * - VCMA (V)
      -
-     - 0.339
-     - 0.249
-     - 0.415
-     - 0.318
-     - 0.497
+     - 0.343
+     - 0.254
+     - 0.422
+     - 0.316
+     - 0.493
    * - X CM after sharing, 0.35 V input (V)
      -
-     - 0.392
-     - 0.307
-     - 0.448
-     - 0.379
-     - 0.529
+     - 0.394
+     - 0.311
+     - 0.453
+     - 0.377
+     - 0.526
    * - X CM after sharing, 0.85 V input (V)
      -
-     - 0.475
-     - 0.399
-     - 0.538
-     - 0.455
-     - 0.602
+     - 0.477
+     - 0.403
+     - 0.543
+     - 0.454
+     - 0.599
    * - X CM in detect_sweep, lowest (V)
      -
      - 0.464
@@ -748,26 +752,27 @@ least margin above saturation and the device that sets it.
      - 0.35 V input
      - 0.85 V input
    * - tt
-     - 106 (follower sink)
-     - 94 (follower sink)
+     - 118 (pair)
+     - 140 (tail)
    * - ss_cold
-     - 65 (follower sink)
-     - 56 (follower sink)
+     - 111 (buffer mirror)
+     - 111 (buffer mirror)
    * - ss_hot
-     - 115 (follower sink)
-     - 34 (tail)
+     - 74 (buffer tail)
+     - 29 (tail)
    * - ff_cold
-     - 112 (follower sink)
-     - 103 (follower sink)
+     - 133 (pair)
+     - 165 (buffer mirror)
    * - ff_hot
-     - 103 (tail)
-     - 33 (tail)
+     - 56 (buffer tail)
+     - 34 (tail)
 
-The tail keeps 34 mV at ss_hot (X at 0.538 V) and 33 mV at ff_hot (X at
-0.602 V), against 50 mV. Both are on signoff/pending (``horim:detect:x_cm``).
+The tail keeps 29 mV at ss_hot (X at 0.543 V) and 34 mV at ff_hot (X at
+0.599 V), against 50 mV. Both are on signoff/pending (``horim:detect:x_cm``).
 The tail sets the margin at the high end of the range, where the bench
-puts X higher still. The stack has not been simulated at the X CM of the
-bench.
+puts X higher still. cm_path simulates the stack in the running path,
+where X sits 0.62 V to 0.68 V at ss_hot and ff_hot at 0.85 V and the gain
+holds (doc/error_amp.rst, Section 6).
 
 6. Gain
 =======
@@ -808,7 +813,8 @@ is left in each new one, a step from e = 0 reads (1 - c^2) G two P1 later,
 G0 of detect_sweep and cm_diff is taken between the +20 mV and -20 mV
 samples, and the -20 mV step starts from a +20 mV sample that has not
 settled. The same carry then gives (1 - c^2)(1 - c^2/2) G, 0.199 at tt.
-G0 in the bench is 0.190 at tt (signoff sim run of 13:28), 8 % below the first
+G0 in the bench is 0.190 at tt (signoff sim run of 13:28, before the VCMA
+buffer), 8 % below the first
 figure and 4 % below the second, with the same sign. The figures per corner
 are given in the following table.
 
@@ -944,9 +950,10 @@ total of HORIM lies 2 % below the bench.
 The own rows of ``detect`` (signoff/cm_control.toml) are measured on the
 schematic by charge_load, detect_sweep, cm_diff and detect_offset, because
 the cell is not laid out yet. The rows at the five corners are given in the
-following table, from ``signoff sim --schematic`` of 2026-12-21, 13:28 to
-13:34, on the committed netlist (netlist/detect.spice). The margin is the
-limit less the worst figure and is negative where the row is missed.
+following table, from ``signoff run signoff/cm_control.toml`` of
+2026-12-21 23:42 on the committed netlists, with the VCMA buffer of
+``error_amp`` (doc/error_amp.rst, Section 6). The margin is the limit less
+the worst figure and is negative where the row is missed.
 
 .. list-table:: Own rows of detect on the schematic
    :header-rows: 1
@@ -962,7 +969,7 @@ limit less the worst figure and is negative where the row is missed.
      - Margin
    * - Charge spread, charge_spread_fc (fC)
      - 1
-     - 0.238
+     - 0.240
      - 0.604
      - 0.460
      - 0.160
@@ -970,28 +977,28 @@ limit less the worst figure and is negative where the row is missed.
      - 0.396
    * - Charge step, charge_step_fc (fC)
      - 0.25
-     - 0.0068
-     - 0.0121
-     - 0.0010
-     - 0.00035
-     - 0.00047
-     - 0.238
+     - 0.014
+     - 0.01064
+     - 0.00107
+     - 0.00037
+     - 0.00016
+     - 0.236
    * - Hold step, hold_step_mv (mV)
      - 2
-     - 1.23
-     - 1.05
-     - 1.28
      - 1.25
-     - 1.37
-     - 0.63
+     - 1.06
+     - 1.29
+     - 1.27
+     - 1.40
+     - 0.598
    * - Charge repeat, charge_repeat_fc (fC)
      - 0.05
-     - 0.0015
-     - 0.0039
-     - 0.0032
-     - 0.0010
+     - 0.0016
+     - 0.0038
+     - 0.0030
+     - 0.0012
      - 0.0011
-     - 0.046
+     - 0.0462
    * - Gate peak, gate_peak_v (V)
      - 1.3
      - 1.265
@@ -999,39 +1006,39 @@ limit less the worst figure and is negative where the row is missed.
      - 1.263
      - 1.261
      - 1.268
-     - 0.032
+     - 0.0317
    * - CM sensitivity, detect_cm_sensitivity_mv (mV)
      - 3
-     - 2.43
-     - 8.55
-     - 3.24
-     - 2.44
-     - 1.03
-     - -5.55
+     - 2.28
+     - 8.22
+     - 3.09
+     - 2.31
+     - 0.86
+     - -5.2
    * - Offset without mismatch, detect_offset_nominal_mv (mV)
      - +/-2
-     - -1.11
-     - -1.12
-     - -0.31
-     - -1.34
-     - -0.99
-     - 0.66
+     - -1.05
+     - -1.03
+     - -0.26
+     - -1.28
+     - -1.01
+     - 0.717
    * - Arrival shift, detect_arrival_shift_mv (mV)
      - 1
-     - 1.46
+     - 1.47
      - 0.69
-     - 0.49
-     - 2.40
+     - 0.50
+     - 2.42
      - 3.00
-     - -2.00
+     - -2.0
    * - False CM error, cm_diff_error_mv (mV)
      - +/-3
-     - 1.96
-     - 2.84
-     - 3.02
-     - 1.22
+     - 1.99
+     - 2.79
+     - 3.08
+     - 1.28
      - 1.15
-     - -0.02
+     - -0.0754
    * - VREF current, detect_vref_current_ua (uA)
      - 30
      - 11.6
@@ -1043,21 +1050,22 @@ limit less the worst figure and is negative where the row is missed.
    * - Cell current, detect_supply_ua (uA)
      - 130
      - 105.6
-     - 94.6
-     - 104.7
-     - 105.3
+     - 94.5
+     - 104.6
+     - 105.2
      - 123.0
      - 7.0
 
 The charge rows, the hold step, the gate peak, the offset without mismatch,
 the VREF current and the cell current are met at all five corners. The CM
 sensitivity is missed at ss_cold and ss_hot, the arrival shift at tt,
-ff_cold and ff_hot, and the false CM error at ss_hot, by 0.02 mV. These
+ff_cold and ff_hot, and the false CM error at ss_hot, by 0.08 mV. These
 rows stay on signoff/pending with the figures above, and Section 9 records
 the attempts on them.
 
-Two features of the sweep show where the misses arise. At ss_cold the
-gain read at each level runs from 0.157 at 0.6 V to 0.183 at 0.35 V and
+Two features of the sweep (signoff sim run of 13:28, before the VCMA
+buffer) show where the misses arise. At ss_cold the gain read at each
+level runs from 0.157 at 0.6 V to 0.183 at 0.35 V and
 0.211 at 0.85 V, and E for e = +20 mV at 0.85 V lies 8.5 mV above its
 value at 0.6 V, which sets the CM sensitivity there. The worst sample TG
 resistance of Section 5, 20.2 kOhm, is also at ss_cold, and the plan
@@ -1077,10 +1085,10 @@ prediction of HORIM, whose shares add in quadrature.
      - detect_offset, 40 samples
      - HORIM
    * - Mean
-     - -1.4
+     - -0.63
      -
    * - Sigma
-     - 3.15
+     - 2.66
      - 2.25
    * - Sinks
      -
@@ -1095,20 +1103,15 @@ prediction of HORIM, whose shares add in quadrature.
      -
      - 0.40
    * - Mean - 3 sigma to mean + 3 sigma
-     - -10.84 to +8.04
+     - -8.63 to +7.36
      -
    * - Limit
      - +/-5
      -
 
-The row detect_offset_mv is missed, by 5.84 mV at the low end. The sigma
-of the bench is 40 % above the prediction, in which the share of the sinks
-exceeds that of the followers.
-
-The full sign-off run (``signoff run signoff/cm_control.toml``, 2026-12-21,
-13:43 to 13:58) ran the same decks on the same netlist and gave the same
-rows at every corner, with the offset of 40 samples at -10.84 mV to
-+8.04 mV. It ends SIGNOFF OPEN: the detect rows are open because the cell
+The row detect_offset_mv is missed, by 3.63 mV at the low end. The sigma
+of the bench is 18 % above the prediction, in which the share of the sinks
+exceeds that of the followers. The detect rows are open because the cell
 has no layout, the missed rows above are on signoff/pending with their
 figures, and the fault clamp_without_pt is open (Section 9).
 
@@ -1954,7 +1957,7 @@ and the loads, which is as follows.
 
 - ``detect`` runs alone on VDDD, while ``bias`` and ``error_amp`` run on
   VDDA. IBIAS is fed from IBDET of ``bias`` through a 0 V source, X+ and X-
-  are the inputs of ``error_amp``, and VCMA comes from its replica. VRST is
+  are the inputs of ``error_amp``, and VCMA comes from its buffer. VRST is
   0.9 V and VREF is the level of the run.
 - PR, PT and P1 have the period of Section 2 with 50 ps edges. PR and P1
   start high, so that the operating point holds the sensor gates clamped

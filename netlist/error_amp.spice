@@ -10,13 +10,13 @@ XMT TAIL PB VDD VDD sg13_lv_pmos w=32u l=0.5u ng=8 m=4
 XM1 DP INP TAIL TAIL sg13_lv_pmos w=12u l=2u ng=6 m=1
 XM2 DN INN TAIL TAIL sg13_lv_pmos w=12u l=2u ng=6 m=1
 * loads to the lifted node, and bleeds
-XRL1 DP VL VSS rppd w=0.5u l=394.25u b=0
-XRL2 DN VL VSS rppd w=0.5u l=394.25u b=0
-XMD VL VL VSS VSS sg13_lv_nmos w=80u l=0.5u ng=40 m=2
+XRL1 DP VL VSS rppd w=0.5u l=457.86u b=0
+XRL2 DN VL VSS rppd w=0.5u l=457.86u b=0
+XMD VL VL VSS VSS sg13_lv_nmos w=6u l=0.5u ng=3 m=2
 XMBL1 DP BB SB1 VSS sg13_lv_nmos w=14u l=4u ng=7 m=1
-XRB1 SB1 VSS VSS rppd w=0.5u l=55.2u b=0
+XRB1 SB1 VSS VSS rppd w=0.5u l=53.7u b=0
 XMBL2 DN BB SB2 VSS sg13_lv_nmos w=14u l=4u ng=7 m=1
-XRB2 SB2 VSS VSS rppd w=0.5u l=55.2u b=0
+XRB2 SB2 VSS VSS rppd w=0.5u l=53.7u b=0
 * bleed reference, degenerated like the bleeds
 XMPBB BB PB VDD VDD sg13_lv_pmos w=32u l=0.5u ng=8 m=1
 XMBB BB BB SBB VSS sg13_lv_nmos w=10u l=4u ng=5 m=1
@@ -28,12 +28,18 @@ XMF2 VDD DN OUTN VSS sg13_lv_nmos w=16u l=0.5u ng=8 m=1
 XMS2 OUTN IBIAS VSS VSS sg13_lv_nmos w=20u l=4u ng=10 m=1
 * VCMA replica
 XMTR TR PB VDD VDD sg13_lv_pmos w=32u l=0.5u ng=8 m=2
-XRK TR DR VSS rppd w=0.5u l=303.24u b=0
-XRR DR VLR VSS rppd w=0.5u l=394.25u b=0
-XMDR VLR VLR VSS VSS sg13_lv_nmos w=80u l=0.5u ng=40 m=1
-XMR VCMA VCMA TR TR sg13_lv_pmos w=12u l=2u ng=6 m=1
-XMBLR VCMA BB SBR VSS sg13_lv_nmos w=14u l=4u ng=7 m=1
-XRBR SBR VSS VSS rppd w=0.5u l=55.2u b=0
+XRK TR DR VSS rppd w=0.5u l=177.64u b=0
+XRR DR VLR VSS rppd w=0.5u l=457.86u b=0
+XMDR VLR VLR VSS VSS sg13_lv_nmos w=6u l=0.5u ng=3 m=1
+XMR VCR VCR TR TR sg13_lv_pmos w=12u l=2u ng=6 m=1
+XMBLR VCR BB SBR VSS sg13_lv_nmos w=14u l=4u ng=7 m=1
+XRBR SBR VSS VSS rppd w=0.5u l=53.7u b=0
+* VCMA buffer: PMOS pair in unity gain, VCMA sinks the sampler's resets
+XMTB TB PB VDD VDD sg13_lv_pmos w=32u l=0.5u ng=8 m=5
+XMB1 DB VCR TB TB sg13_lv_pmos w=8u l=2u ng=4 m=1
+XMB2 VCMA VCMA TB TB sg13_lv_pmos w=8u l=2u ng=4 m=1
+XMB3 DB DB VSS VSS sg13_lv_nmos w=4u l=4u ng=2 m=1
+XMB4 VCMA DB VSS VSS sg13_lv_nmos w=4u l=4u ng=2 m=1
 XCD VCMA VSS cap_cmim w=20u l=20u
 * power-down: PB to VDD, the NMOS bias line to VSS
 XMENN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1

@@ -62,6 +62,15 @@ pub struct ReplicaTargets {
     pub decoupling: f64,
 }
 
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct BufferTargets {
+    pub tail_units: u32,
+    pub pair_fingers: u32,
+    pub mirror_fingers: u32,
+    pub reset_share_max: f64,
+}
+
 #[derive(Clone, Debug, Deserialize, Serialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct TrackHoldSizes {
@@ -89,7 +98,8 @@ pub struct Limits {
     pub gain_db_max: f64,
     pub cin_ff_max: f64,
     pub saturation_margin_min: f64,
-    pub input_cm_span: f64,
+    pub input_cm_below: f64,
+    pub input_cm_above: f64,
     pub settle_min: f64,
 }
 
@@ -101,6 +111,7 @@ pub struct Targets {
     pub load: LoadTargets,
     pub follower: Unit,
     pub replica: ReplicaTargets,
+    pub buffer: BufferTargets,
     pub track_hold: TrackHoldSizes,
     pub model: Model,
     pub limits: Limits,
@@ -109,7 +120,7 @@ pub struct Targets {
 pub fn read_targets(path: &Path) -> Result<Targets, Error> {
     let targets: Targets = crate::read_toml(path)?;
     let m = &targets.mirrors;
-    if [m.diode, m.pb_feed, m.bleed, m.sink, m.tail_units, m.replica_units, targets.pair.fingers, targets.follower.fingers, targets.replica.fingers].contains(&0) {
+    if [m.diode, m.pb_feed, m.bleed, m.sink, m.tail_units, m.replica_units, targets.pair.fingers, targets.follower.fingers, targets.replica.fingers, targets.buffer.tail_units, targets.buffer.pair_fingers, targets.buffer.mirror_fingers].contains(&0) {
         return Err(format!("{}: every finger and unit count must be 1 or more", path.display()).into());
     }
     if 2 * m.replica_units != m.tail_units {
@@ -143,6 +154,9 @@ pub struct ErrorAmpSizes {
     pub lift: Device,
     pub follower: Device,
     pub replica_pair: Device,
+    pub buffer_pair: Device,
+    pub buffer_mirror: Device,
+    pub buffer_units: u32,
     pub rl: Resistor,
     pub rk: Resistor,
     pub decoupling: f64,
@@ -163,6 +177,8 @@ impl ErrorAmpSizes {
             ("lift diode (replica)", &self.lift),
             ("follower", &self.follower),
             ("replica pair", &self.replica_pair),
+            ("VCMA buffer pair", &self.buffer_pair),
+            ("VCMA buffer mirror", &self.buffer_mirror),
             ("T/H switch n", &self.track_hold.switch_n),
             ("T/H switch p", &self.track_hold.switch_p),
         ]
@@ -206,6 +222,9 @@ pub fn size(targets: &Targets, tables: &Tables, bias: &CornerBias) -> Result<Err
         lift,
         follower: targets.follower.device(targets.follower.fingers),
         replica_pair: targets.pair.device(targets.replica.fingers),
+        buffer_pair: targets.pair.device(targets.buffer.pair_fingers),
+        buffer_mirror: finger_device(&m.nmos, targets.buffer.mirror_fingers),
+        buffer_units: targets.buffer.tail_units,
         rl: Resistor { w: targets.load.width, l: 100.0 },
         rk: Resistor { w: targets.load.width, l: 20.0 },
         decoupling: targets.replica.decoupling,
@@ -261,6 +280,8 @@ pub struct State {
     pub unit: f64,
     pub pair_current: f64,
     pub bleed_current: f64,
+    /// tail current of the VCMA buffer, the most that VCMA can sink
+    pub vcma_current: f64,
     pub bleed_reference_current: f64,
     pub bleed_degeneration: f64,
     pub load_current: f64,
@@ -288,6 +309,8 @@ pub struct State {
     pub bleed_margin: f64,
     pub sink_margin: f64,
     pub replica_margin: f64,
+    pub buffer_margin: f64,
+    pub mirror_margin: f64,
     pub supply: f64,
 }
 
@@ -297,8 +320,16 @@ impl State {
     }
 
     /// Every margin with its device, for the stack check
-    pub fn margins(&self) -> [(&'static str, f64); 5] {
-        [("pair", self.pair_margin), ("tail", self.tail_margin), ("bleed", self.bleed_margin), ("follower sink", self.sink_margin), ("replica tail", self.replica_margin)]
+    pub fn margins(&self) -> [(&'static str, f64); 7] {
+        [
+            ("pair", self.pair_margin),
+            ("tail", self.tail_margin),
+            ("bleed", self.bleed_margin),
+            ("follower sink", self.sink_margin),
+            ("replica tail", self.replica_margin),
+            ("buffer tail", self.buffer_margin),
+            ("buffer mirror", self.mirror_margin),
+        ]
     }
 
     /// The device closest to saturation; a NaN margin is taken, so that a
@@ -382,12 +413,13 @@ pub fn analyse(sizes: &ErrorAmpSizes, targets: &Targets, tables: &Tables, bias: 
         }
         reference_gate = vgs + source;
     }
-    let bleed_at = |drain: f64| -> Result<f64, Error> {
-        let (mut low, mut high) = (1e-9, 3.0 * reference_current * sizes.bleed.ng as f64 / sizes.bleed_reference.ng as f64);
+    // a degenerated mirror of the reference
+    let mirror_at = |device: &Device, r: f64, drain: f64| -> Result<f64, Error> {
+        let (mut low, mut high) = (1e-9, 3.0 * reference_current * device.ng as f64 / sizes.bleed_reference.ng as f64);
         for _ in 0..50 {
             let current = 0.5 * (low + high);
-            let source = current * rbl;
-            let vgs = nmos.vgs_for_id(current / sizes.bleed.ng as f64, clamp_vds(&nmos, drain - source), source.min(1.2))?;
+            let source = current * r;
+            let vgs = nmos.vgs_for_id(current / device.ng as f64, clamp_vds(&nmos, drain - source), source.min(1.2))?;
             if vgs + source < reference_gate {
                 low = current;
             } else {
@@ -396,6 +428,7 @@ pub fn analyse(sizes: &ErrorAmpSizes, targets: &Targets, tables: &Tables, bias: 
         }
         Ok(0.5 * (low + high))
     };
+    let bleed_at = |drain: f64| mirror_at(&sizes.bleed, rbl, drain);
 
     // the loop below settles the tail node, the bleed and the output
     let rl = tables.resistance(corner, sizes.rl.w, sizes.rl.l)?;
@@ -417,9 +450,9 @@ pub fn analyse(sizes: &ErrorAmpSizes, targets: &Targets, tables: &Tables, bias: 
         let vl = lift_vgs(&lift, 2 * sizes.lift.ng, 2.0 * load)?;
         output = 0.5 * (output + vl + load * rl);
 
-        // replica: its own tail at its own VSD, its bleed at VCMA, the rest
+        // replica: its own tail at its own VSD, its bleed at VCR, the rest
         // through RK and RL, the bleed through the diode-connected pair
-        // device to VCMA
+        // device to VCR; the buffer copies VCR onto VCMA
         let replica_tail = pmos.at(vsg_pb, clamp_vds(&pmos, VDD - replica_source), 0.0)?.id * (sizes.tail.ng * sizes.replica_units) as f64;
         let replica_bleed = bleed_at(vcma)?;
         let replica_load = replica_tail - replica_bleed;
@@ -445,6 +478,21 @@ pub fn analyse(sizes: &ErrorAmpSizes, targets: &Targets, tables: &Tables, bias: 
     if vl <= lift.table.vgs[0] {
         return Err(format!("error_amp at {}: the lift diode carries less than its current at VGS = 0, below the table", corner.name).into());
     }
+
+    // VCMA buffer: a PMOS pair at half its tail each, in unity gain, so
+    // that VCMA equals VCR; its tail is what VCMA can sink
+    let buffer_slice = slice(PMOS, &sizes.buffer_pair)?;
+    let mut buffer_tail_node = vcma + 0.5;
+    let mut buffer_tail = 0.0;
+    for _ in 0..30 {
+        buffer_tail = pmos.at(vsg_pb, clamp_vds(&pmos, VDD - buffer_tail_node), 0.0)?.id * (sizes.tail.ng * sizes.buffer_units) as f64;
+        buffer_tail_node = vcma + diode(&buffer_slice, sizes.buffer_pair.ng, 0.5 * buffer_tail)?;
+    }
+    let buffer_vsd = VDD - buffer_tail_node;
+    let buffer_margin = buffer_vsd - pmos.at(vsg_pb, clamp_vds(&pmos, buffer_vsd), 0.0)?.vdss;
+    let mirror_slice = slice(NMOS, &sizes.buffer_mirror)?;
+    let mirror_vgs = diode(&mirror_slice, sizes.buffer_mirror.ng, 0.5 * buffer_tail)?;
+    let mirror_margin = vcma - mirror_slice.at(mirror_vgs, clamp_vds(&mirror_slice, vcma), 0.0)?.vdss;
 
     // followers
     let mut sink = mirror(sizes.sink.ng, 0.3)?;
@@ -489,12 +537,13 @@ pub fn analyse(sizes: &ErrorAmpSizes, targets: &Targets, tables: &Tables, bias: 
     let replica_vsd = VDD - replica_source;
     let replica_margin = replica_vsd - pmos.at(vsg_pb, clamp_vds(&pmos, replica_vsd), 0.0)?.vdss;
 
-    let supply = unit + pb_current + reference_current + 3.0 * half + 2.0 * sink;
+    let supply = unit + pb_current + reference_current + 3.0 * half + buffer_tail + 2.0 * sink;
     Ok(State {
         corner: corner.name.clone(),
         unit,
         pair_current: half,
         bleed_current: bleed,
+        vcma_current: buffer_tail,
         bleed_reference_current: reference_current,
         bleed_degeneration: 1.0 + bleed_gm * rbl,
         load_current: load,
@@ -522,6 +571,8 @@ pub fn analyse(sizes: &ErrorAmpSizes, targets: &Targets, tables: &Tables, bias: 
         bleed_margin,
         sink_margin,
         replica_margin,
+        buffer_margin,
+        mirror_margin,
         supply,
     })
 }
@@ -549,6 +600,17 @@ impl CornerPrediction {
     }
 }
 
+/// The miss when the X resets return more current into VCMA than share_max
+/// of the VCMA buffer's tail current; a NaN is a miss.
+pub fn reset_miss(corner: &str, reset: f64, vcma_current: f64, share_max: f64) -> Option<String> {
+    let share = reset / vcma_current;
+    if share <= share_max {
+        None
+    } else {
+        Some(format!("error_amp at {}: the X resets return {:.2} uA into VCMA, {:.2} of the VCMA buffer's tail of {:.2} uA, above {}", corner, 1e6 * reset, share, 1e6 * vcma_current, share_max))
+    }
+}
+
 /// Input-referred offset sigma of the pair, the bleeds and the followers
 pub fn offset_sigma(sizes: &ErrorAmpSizes, state: &State, pmos: &Mismatch, nmos_vt: f64, bleed_gm_id: f64) -> f64 {
     let pair = pmos.vt / (sizes.pair.w * sizes.pair.l).sqrt();
@@ -558,10 +620,10 @@ pub fn offset_sigma(sizes: &ErrorAmpSizes, state: &State, pmos: &Mismatch, nmos_
 }
 
 pub fn predict(sizes: &ErrorAmpSizes, targets: &Targets, tables: &Tables, bias: &CornerBias, pmos: &Mismatch, nmos_vt: f64) -> Result<CornerPrediction, Error> {
-    let span = targets.limits.input_cm_span;
+    let limits = &targets.limits;
     let rest = analyse(sizes, targets, tables, bias, 0.0)?;
-    let low = analyse(sizes, targets, tables, bias, -span)?;
-    let high = analyse(sizes, targets, tables, bias, span)?;
+    let low = analyse(sizes, targets, tables, bias, -limits.input_cm_below)?;
+    let high = analyse(sizes, targets, tables, bias, limits.input_cm_above)?;
     let nmos = tables.slice(NMOS, &bias.corner, sizes.bleed.w / sizes.bleed.ng as f64, sizes.bleed.l)?;
     let vgs = diode(&nmos, sizes.bleed.ng, rest.bleed_current)?;
     let bleed_gm_id = nmos.at(vgs, clamp_vds(&nmos, rest.output_cm), 0.0)?.gm_id();
@@ -577,11 +639,12 @@ pub fn judge(prediction: &CornerPrediction, limits: &Limits) -> Result<(), Error
     let (device, margin) = worst.iter().fold(worst[0], |w, m| if m.1 < w.1 { *m } else { w });
     if margin < limits.saturation_margin_min {
         return Err(format!(
-            "error_amp at {}: the {} is {:.0} mV above VDsat with the input CM within {:.0} mV of VCMA, less than {:.0} mV",
+            "error_amp at {}: the {} is {:.0} mV above VDsat with the input CM from {:.0} mV below to {:.0} mV above VCMA, less than {:.0} mV",
             name,
             device,
             1e3 * margin,
-            1e3 * limits.input_cm_span,
+            1e3 * limits.input_cm_below,
+            1e3 * limits.input_cm_above,
             1e3 * limits.saturation_margin_min
         )
         .into());
@@ -617,16 +680,17 @@ pub fn report(sizes: &ErrorAmpSizes, predictions: &[CornerPrediction]) -> String
     for (name, d) in sizes.devices() {
         text.push_str(&format!("  {:<21} w={}u l={}u ng={}\n", name, d.w, d.l, d.ng));
     }
-    text.push_str(&format!("  tail {} units, replica tail {} units; lift diode of the pair {} fingers\n", sizes.tail_units, sizes.replica_units, 2 * sizes.lift.ng));
+    text.push_str(&format!("  tail {} units, replica tail {} units, VCMA buffer tail {} units; lift diode of the pair {} fingers\n", sizes.tail_units, sizes.replica_units, sizes.buffer_units, 2 * sizes.lift.ng));
+    text.push_str(&format!("  RBL rppd w={}u l={}u, RBR w={}u l={}u\n", sizes.rbl.w, sizes.rbl.l, sizes.rbr.w, sizes.rbr.l));
     text.push_str(&format!("  RL rppd w={}u l={}u, RK rppd w={}u l={}u, VCMA cap_cmim {}u x {}u\n", sizes.rl.w, sizes.rl.l, sizes.rk.w, sizes.rk.l, sizes.decoupling, sizes.decoupling));
     text.push_str(&format!("  T/H hold cap_cmim {}u x {}u\n", sizes.track_hold.hold, sizes.track_hold.hold));
 
     text.push_str("\nerror_amp per corner (inputs at VCMA)\n");
-    text.push_str("  corner   unit uA  pair uA  bleed uA  RL kOhm  lift V  out CM V  follower V  VCMA V  gm/ID  A_pair  A_LS   gain dB  Cin fF  tau ns  settle  sigma mV  supply uA\n");
+    text.push_str("  corner   unit uA  pair uA  bleed uA  RL kOhm  lift V  out CM V  follower V  VCMA V  VCMA uA  gm/ID  A_pair  A_LS   gain dB  Cin fF  tau ns  settle  sigma mV  supply uA\n");
     for p in predictions {
         let s = &p.rest;
         text.push_str(&format!(
-            "  {:<8} {:<8.3} {:<8.3} {:<9.3} {:<8.1} {:<7.3} {:<9.3} {:<11.3} {:<7.3} {:<6.2} {:<7.3} {:<6.3} {:<8.2} {:<7.1} {:<7.3} {:<7.3} {:<9.3} {:.1}\n",
+            "  {:<8} {:<8.3} {:<8.3} {:<9.3} {:<8.1} {:<7.3} {:<9.3} {:<11.3} {:<7.3} {:<8.2} {:<6.2} {:<7.3} {:<6.3} {:<8.2} {:<7.1} {:<7.3} {:<7.3} {:<9.3} {:.1}\n",
             s.corner,
             1e6 * s.unit,
             1e6 * s.pair_current,
@@ -636,6 +700,7 @@ pub fn report(sizes: &ErrorAmpSizes, predictions: &[CornerPrediction]) -> String
             s.output_cm,
             s.follower_cm,
             s.vcma,
+            1e6 * s.vcma_current,
             s.gm_id,
             s.a_pair,
             s.a_ls,
@@ -647,7 +712,7 @@ pub fn report(sizes: &ErrorAmpSizes, predictions: &[CornerPrediction]) -> String
             1e6 * s.supply
         ));
     }
-    text.push_str("\nerror_amp margins above VDsat in mV, worst over VCMA and VCMA +- the span\n  corner  ");
+    text.push_str("\nerror_amp margins above VDsat in mV, worst over the input CM from VCMA - input_cm_below to VCMA + input_cm_above\n  corner  ");
     for (name, _) in predictions[0].rest.margins() {
         text.push_str(&format!(" {:>14}", name));
     }
@@ -738,9 +803,15 @@ pub fn netlist(sizes: &ErrorAmpSizes) -> String {
     text += &rppd("XRK", "TR", "DR", &sizes.rk);
     text += &rppd("XRR", "DR", "VLR", &sizes.rl);
     text += &n("XMDR", "VLR", "VLR", "VSS", &sizes.lift, 1);
-    text += &p("XMR", "VCMA", "VCMA", "TR", "TR", &sizes.replica_pair, 1);
-    text += &n("XMBLR", "VCMA", "BB", "SBR", &sizes.bleed, 1);
+    text += &p("XMR", "VCR", "VCR", "TR", "TR", &sizes.replica_pair, 1);
+    text += &n("XMBLR", "VCR", "BB", "SBR", &sizes.bleed, 1);
     text += &rppd("XRBR", "SBR", "VSS", &sizes.rbl);
+    text.push_str("* VCMA buffer: PMOS pair in unity gain, VCMA sinks the sampler's resets\n");
+    text += &p("XMTB", "TB", "PB", "VDD", "VDD", &sizes.tail, sizes.buffer_units);
+    text += &p("XMB1", "DB", "VCR", "TB", "TB", &sizes.buffer_pair, 1);
+    text += &p("XMB2", "VCMA", "VCMA", "TB", "TB", &sizes.buffer_pair, 1);
+    text += &n("XMB3", "DB", "DB", "VSS", &sizes.buffer_mirror, 1);
+    text += &n("XMB4", "VCMA", "DB", "VSS", &sizes.buffer_mirror, 1);
     text.push_str(&format!("XCD VCMA VSS cap_cmim w={}u l={}u\n", sizes.decoupling, sizes.decoupling));
     text.push_str("* power-down: PB to VDD, the NMOS bias line to VSS\n");
     let inverter = &sizes.track_hold.inverter;
@@ -784,7 +855,7 @@ mod tests {
     }
 
     fn limits() -> Limits {
-        Limits { gain_db_min: 18.0, gain_db_max: 22.0, cin_ff_max: 70.0, saturation_margin_min: 0.05, input_cm_span: 0.06, settle_min: 0.85 }
+        Limits { gain_db_min: 18.0, gain_db_max: 22.0, cin_ff_max: 70.0, saturation_margin_min: 0.05, input_cm_below: 0.02, input_cm_above: 0.06, settle_min: 0.85 }
     }
 
     fn state(name: &str) -> State {
@@ -793,6 +864,7 @@ mod tests {
             unit: 2e-6,
             pair_current: 4e-6,
             bleed_current: 1.6e-6,
+            vcma_current: 1.6e-6,
             bleed_reference_current: 2e-6,
             bleed_degeneration: 1.0,
             load_current: 2.4e-6,
@@ -820,6 +892,8 @@ mod tests {
             bleed_margin: 0.3,
             sink_margin: 0.2,
             replica_margin: 0.2,
+            buffer_margin: 0.2,
+            mirror_margin: 0.2,
             supply: 20e-6,
         }
     }
@@ -927,6 +1001,9 @@ mod tests {
             lift: Device { w: 80.0, l: 0.5, ng: 40 },
             follower: Device { w: 16.0, l: 1.0, ng: 8 },
             replica_pair: unit.device(2),
+            buffer_pair: unit.device(4),
+            buffer_mirror: Device { w: 10.0, l: 4.0, ng: 5 },
+            buffer_units: 3,
             rl: Resistor { w: 0.5, l: 250.0 },
             rk: Resistor { w: 0.5, l: 100.0 },
             decoupling: 20.0,
@@ -946,10 +1023,21 @@ mod tests {
         let text = netlist(&sizes);
         assert!(text.contains("XM1 DP INP TAIL TAIL sg13_lv_pmos w=18u l=1u ng=9 m=1"));
         assert!(text.contains("XMD VL VL VSS VSS sg13_lv_nmos w=80u l=0.5u ng=40 m=2"));
-        assert!(text.contains("XMR VCMA VCMA TR TR sg13_lv_pmos"));
+        assert!(text.contains("XMR VCR VCR TR TR sg13_lv_pmos"));
+        assert!(text.contains("XMB2 VCMA VCMA TB TB sg13_lv_pmos w=8u l=1u ng=4 m=1"));
+        assert!(text.contains("XMTB TB PB VDD VDD sg13_lv_pmos"));
         let hold = track_hold_netlist(&sizes.track_hold);
         assert!(hold.contains("XMSPN OUTP P2 INP VSS sg13_lv_nmos w=4u l=0.13u ng=2"));
         assert!(hold.contains("XCHN OUTN VSS cap_cmim w=3u l=3u"));
+    }
+
+    #[test]
+    fn the_reset_current_is_judged_against_the_vcma_device_just_past_its_limit() {
+        assert!(reset_miss("tt", 4.9e-6, 10e-6, 0.5).is_none());
+        let miss = reset_miss("tt", 5.1e-6, 10e-6, 0.5).unwrap();
+        assert!(miss.contains("5.10 uA") && miss.contains("0.51"), "{}", miss);
+        assert!(reset_miss("tt", f64::NAN, 10e-6, 0.5).is_some());
+        assert!(reset_miss("tt", 1e-6, 0.0, 0.5).is_some());
     }
 
     #[test]
@@ -958,7 +1046,7 @@ mod tests {
         assert!(read_targets(path).is_ok());
         let text = std::fs::read_to_string(path).unwrap();
         let garbled = std::env::temp_dir().join(format!("horim_error_amp_{}.toml", std::process::id()));
-        for (from, to) in [("replica_units = 2", "replica_units = 3"), ("bleed       = 7", "bleed       = 0"), ("[pair]", "[pair]\nspare = 1")] {
+        for (from, to) in [("replica_units = 2", "replica_units = 3"), ("bleed       = 7", "bleed       = 0"), ("tail_units      = 5", "tail_units      = 0"), ("[pair]", "[pair]\nspare = 1")] {
             assert!(text.contains(from), "{}", from);
             std::fs::write(&garbled, text.replace(from, to)).unwrap();
             assert!(read_targets(&garbled).is_err(), "{}", to);

@@ -249,7 +249,8 @@ fn amplifier(options: &Options, corners: &[device::Corner], tables: &cm_adjust::
 fn x_cm_report(options: &Options, tables: &cm_adjust::Tables, amplifier: &error_amp::ErrorAmpSizes, bias_corners: &[bias::CornerBias], sizing: &detect::Sizing) -> Result<String, Error> {
     let targets = error_amp::read_targets(&options.error_amp)?;
     let limit = targets.limits.saturation_margin_min;
-    let mut text = String::from("\nerror_amp at the X CM after the sharing (least stack margin, mV)\n  corner   low end      high end\n");
+    let share_max = targets.buffer.reset_share_max;
+    let mut text = String::from("\nerror_amp at the X CM after the sharing (least stack margin, mV), and the reset current into VCMA\n  corner   low end      high end     reset uA (low, high)  buffer tail uA  share\n");
     let mut missed = Vec::new();
     for (b, r) in bias_corners.iter().zip(&sizing.results) {
         let mut cells = Vec::new();
@@ -269,7 +270,13 @@ fn x_cm_report(options: &Options, tables: &cm_adjust::Tables, amplifier: &error_
             };
             cells.push(cell);
         }
-        text.push_str(&format!("  {:<8} {:<12} {}\n", b.corner.name, cells[0], cells[1]));
+        // the resets return the sharing's charge into VCMA, which sinks it
+        // only through the replica pair device
+        let rest = error_amp::analyse(amplifier, &targets, tables, b, 0.0)?;
+        let reset = if r.reset_low.is_nan() || r.reset_high.is_nan() { f64::NAN } else { r.reset_low.max(r.reset_high) };
+        let share = reset / rest.vcma_current;
+        missed.extend(error_amp::reset_miss(&b.corner.name, reset, rest.vcma_current, share_max));
+        text.push_str(&format!("  {:<8} {:<12} {:<12} {:<5.2} {:<15.2} {:<15.2} {:.2}\n", b.corner.name, cells[0], cells[1], 1e6 * r.reset_low, 1e6 * r.reset_high, 1e6 * rest.vcma_current, share));
     }
     if !missed.is_empty() {
         text.push_str(&format!("  stack missed (signoff/pending)\n    {}\n", missed.join("\n    ")));

@@ -268,6 +268,10 @@ pub struct CornerResult {
     pub latch_margin_ns: f64,
     pub x_cm_low: f64,
     pub x_cm_high: f64,
+    /// average current that the resets of X+ and X- return into VCMA, A,
+    /// at both ends of the range
+    pub reset_low: f64,
+    pub reset_high: f64,
     pub vcma: f64,
     pub vref_ua: f64,
     pub vref_low_ua: f64,
@@ -424,6 +428,11 @@ pub(crate) fn evaluate(targets: &Targets, tables: &Tables, sizes: &DetectSizes, 
     // X after the sharing, at both ends of the range
     let c_x = 1e-15 * targets.sampler.x_cm_ff + x_own;
     let shared = |out: f64| (c_x * load.vcma + plates_on_x * out) / (c_x + plates_on_x);
+    // Each P1 resets both X nodes to VCMA, which takes back the charge of
+    // moving an X node's reset capacitance from the shared CM to VCMA, and
+    // a fixed charge of the switches
+    let s = &targets.sampler;
+    let reset = |x: f64| 2.0 * 1e6 * t.f_sample_mhz * 1e-15 * (s.reset_cm_ff * (x - load.vcma) + s.reset_charge_fc);
 
     // VREF: both reference plates from VRST to VREF once a period
     let f_reset = 1e6 * t.f_reset_mhz;
@@ -484,6 +493,8 @@ pub(crate) fn evaluate(targets: &Targets, tables: &Tables, sizes: &DetectSizes, 
         latch_margin_ns: latch_margin,
         x_cm_low: shared(states[0].vout),
         x_cm_high: shared(states[states.len() - 1].vout),
+        reset_low: reset(shared(states[0].vout)),
+        reset_high: reset(shared(states[states.len() - 1].vout)),
         vcma: load.vcma,
         budget,
         sigma_followers_mv: sigma_followers,

@@ -1,0 +1,133 @@
+vcma_climb  VCMA, X and the tail over the first 600 ns of the assembled path
+* ============================================================================
+* vcma_climb.sp  VCMA, X and the tail every 25 ns from enable (study)
+* ============================================================================
+
+.include $ROOT/build/horim/detect_bench.sp
+
+* 1 TOhm from every node to ground lets the operating point with EN low
+* converge at ss_cold; on the 1 pF nodes that is a time constant of 1 s.
+.option reltol=1e-4 rshunt=1e12
+
+* level: input CM of the charge nodes and VREF. gmrun = 1 turns the run into
+* the Gm chain of the codes: EN and P2 high, P1 low, X+ and X- driven from
+* xcm -+ half the difference through switches, VFF held at vffheld.
+.param level   = 0.6
+.param gmrun   = 0
+.param enstart = 0
+.param xcm     = 0.45
+.param vffheld = 0.55
+
+* ----------------------------------------------------------------------------
+* Supplies, enable and references
+* ----------------------------------------------------------------------------
+
+* The path on VDD, the clock buffers on a supply of their own
+vvdd  VDD   0 {vdd}
+vvddc VDDC  0 {vdd}
+ven   EN    0 pwl(0 {max(gmrun, enstart) * vdd} 0.5n {max(gmrun, enstart) * vdd} 0.55n {vdd})
+vrefs VREFS 0 {level}
+rref  VREFS VREF 100
+cref  VREF  0 1p
+vrsts VRSTS 0 {vrst}
+rrst  VRSTS VRST 100
+crst  VRST  0 1p
+
+* ----------------------------------------------------------------------------
+* Clocks, each through a kit buffer
+* ----------------------------------------------------------------------------
+
+* PR 0.1 ns to 1.4 ns, PT 3.55 ns to 4.1 ns, P1 2.4 ns to 3.35 ns of every
+* other period and P2 0.15 ns to 1.35 ns of the same periods (50 % points of
+* the sources), so that P2 ends 1.05 ns before P1.
+vpr   PRS   0 pulse({vdd} 0 1.375n 50p 50p 2.65n 4n)
+vpt   PTS   0 pulse(0 {vdd} 3.525n 50p 50p 0.5n 4n)
+vp1   P1S   0 pulse({(1 - gmrun) * vdd} 0 3.325n 50p 50p 7n 8n)
+vp2   P2S   0 pulse({gmrun * vdd} {vdd} 0.125n 50p 50p 1.15n 8n)
+xbpr  PR    PRS   VDDC 0 sg13g2_buf_4
+xbpt  PT    PTS   VDDC 0 sg13g2_buf_4
+xbp1  P1    P1S   VDDC 0 sg13g2_buf_4
+xbp2  P2    P2S   VDDC 0 sg13g2_buf_4
+
+* ----------------------------------------------------------------------------
+* Charge nodes of stage N
+* ----------------------------------------------------------------------------
+
+* As in detect_sweep: reset to VRST in PR, the package at 1.5 ns to 1.8 ns
+* takes a node of 1 pF + C_L from VRST to the level plus e, charge-out to
+* 0.25 V from PT. e is 0 up to 1000 ns, +20 mV for twelve P1 periods and
+* -20 mV after that.
+vrc   RC    0 pulse(1 0 1.35n 10p 10p 2.79n 4n)
+vtc   TC    0 pulse(0 1 3.55n 10p 10p 0.5n 4n)
+vpkg  PKG   0 pulse(0 1 1.5n 0.3n 1p 1p 4n)
+ve    E     0 pwl(0 0 1000.5n 0 1000.51n 20m 1096.5n 20m 1096.51n -20m)
+vlow  LOW   0 0.25
+.model resetsw    sw vt=0.5 vh=0 ron=100 roff=1e15
+.model transfersw sw vt=0.5 vh=0 ron=50  roff=1e15
+
+.subckt chargenode N RC TC PKG VRST LOW E
+sreset N    VRST RC 0 resetsw
+stake  N    TAKE TC 0 transfersw
+vtake  TAKE LOW  0
+bpkg   N    0    i = (1p + {cload}) * (v(VRST) - {level} - v(E)) / 0.1515n * v(PKG)
+cnode  N    0    1p
+.ends chargenode
+
+xinp  INP   RC TC PKG VRST LOW E chargenode
+xinn  INN   RC TC PKG VRST LOW E chargenode
+
+* ----------------------------------------------------------------------------
+* The path
+* ----------------------------------------------------------------------------
+
+xb    VDD 0 EN IBEA IBDET IBDAC IBOUT bias
+xdet  VDD 0 INP INN VREF VRST VCMA PR PT P1 IBDET XP XN detect
+xea   VDD 0 EN XP XN OUTP OUTN VCMA IBEA error_amp
+xth   VDD 0 P2 OUTP OUTN HOLDP HOLDN track_hold
+xcm   VDD 0 HOLDP HOLDN VFF SWN0 SWN1 SWN2 SWN3 SWN4 SWN5 IBDAC IBOUT cm_adjust
+cff   VFF   0 50f
+
+* DAC switch lines from the code, 63 in the run: bit b of code c is
+* floor(c / 2^b) - 2 floor(c / 2^(b+1)), active low; half a code is added so
+* that floor never sees a swept value just below an integer
+vcode CODE  0 63
+bswn0 SWN0  0 v = v(VDDC) * (1 - floor((v(CODE) + 0.5) / 1) + 2 * floor((v(CODE) + 0.5) / 2))
+bswn1 SWN1  0 v = v(VDDC) * (1 - floor((v(CODE) + 0.5) / 2) + 2 * floor((v(CODE) + 0.5) / 4))
+bswn2 SWN2  0 v = v(VDDC) * (1 - floor((v(CODE) + 0.5) / 4) + 2 * floor((v(CODE) + 0.5) / 8))
+bswn3 SWN3  0 v = v(VDDC) * (1 - floor((v(CODE) + 0.5) / 8) + 2 * floor((v(CODE) + 0.5) / 16))
+bswn4 SWN4  0 v = v(VDDC) * (1 - floor((v(CODE) + 0.5) / 16) + 2 * floor((v(CODE) + 0.5) / 32))
+bswn5 SWN5  0 v = v(VDDC) * (1 - floor((v(CODE) + 0.5) / 32) + 2 * floor((v(CODE) + 0.5) / 64))
+
+* Gm chain drive, open in the run
+.model gmsw sw vt=0.5 vh=0 ron=10 roff=1e15
+vgon  GON   0 {gmrun}
+vgcm  GCM   0 {xcm}
+vgd   GDIFF 0 0
+egp   GXP   GCM GDIFF 0 0.5
+egn   GXN   GCM GDIFF 0 -0.5
+sgp   XP    GXP GON 0 gmsw
+sgn   XN    GXN GON 0 gmsw
+vgff  GVFF  0 {vffheld}
+sgff  VFF   GVFF GON 0 gmsw
+
+* ----------------------------------------------------------------------------
+* Run from enable, then the Gm of every code at the run's X CM
+* ----------------------------------------------------------------------------
+
+.control
+set num_threads=1
+tran 50p 602.5n
+let xc = (v(xp) + v(xn)) / 2
+let vsg_r = v(xea.tr) - v(vcma)
+let k = 0
+while k < 24
+  let t = 18.35n + k * 24n
+  meas tran vc find v(vcma) at=$&t
+  meas tran xh find xc at=$&t
+  meas tran tl find v(xea.tail) at=$&t
+  meas tran vs find vsg_r at=$&t
+  echo climb t_ns=$&t vcma=$&vc xhold=$&xh tail=$&tl vsg_replica=$&vs
+  let k = k + 1
+end
+.endc
+.end
