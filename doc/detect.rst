@@ -97,8 +97,10 @@ subcircuit.
    * - INP, INN
      - input
      - VRST in PR, 0.35 V to 0.85 V in the hold window, 0.25 V after PT
-     - floating charge nodes of stage N, each loaded by the linear
-       capacitance C_L of 65.7 fF at tt
+     - floating charge nodes of stage N; for their common mode each is
+       loaded by the linear capacitance C_L of 65.7 fF at tt, while a
+       differential signal sees on each node the whole half cap Cc/2
+       (80.9 fF at tt) plus the plate and TG junctions
    * - VREF
      - input
      - 0.35 V to 0.85 V
@@ -130,21 +132,23 @@ subcircuit.
      - X CM of Section 5
      - X+ and X-, the inputs of ``error_amp``
 
-The sensors load each node as a linear capacitance C_L. A floating node
-of 1 pF is then lifted by C_L / (1 pF + C_L) of its fall from VRST. HORIM
-counts in C_L the share Cc/2 (1 - kc_eff) of the half cap, the junctions of
-the plate, the junctions of the TG and its dummy and the channel of the TG,
-all at 0.6 V. It gives 65.7 fF at tt and 63.3 fF to 68.5 fF over the corners
-(build/horim/detect_report.txt). The benches take the tt figure from
-build/horim/detect_bench.sp and charge each node as 1 pF + C_L. In
-detect_sweep (signoff sim run of 2026-12-21 13:28, on the netlists before
-the VCMA buffer of ``error_amp``) the lift of INP over the
-bare node at the end of P1, divided by VRST minus the level, gives 64.9 fF
-to 65.4 fF at 0.35 V to 0.6 V at tt, within 1 % of HORIM. The same ratio at
-0.85 V is 51 fF, because it divides a lift of 2.6 mV by 50 mV and so
-carries the constant part of the lift. The largest distance of a lift from
-a straight line through the five levels is 0.14 mV to 0.25 mV, depending on
-the corner.
+For the common mode of the two nodes, where the gate of sensor C moves with
+them, the sensors load each node as a linear capacitance C_L; a differential
+signal leaves the gate of C in place, so each node then sees the whole half
+cap Cc/2 (80.9 fF at tt) plus the junctions of its plate and TG. A floating
+node of 1 pF is then lifted by C_L / (1 pF + C_L) of its fall from VRST.
+HORIM counts in C_L the share Cc/2 (1 - kc_eff) of the half cap, the
+junctions of the plate, the junctions of the TG and its dummy and the
+channel of the TG, all at 0.6 V. It gives 65.7 fF at tt and 63.3 fF to 68.5
+fF over the corners (build/horim/detect_report.txt). The benches take the tt
+figure from build/horim/detect_bench.sp and charge each node as 1 pF + C_L.
+In detect_sweep (signoff sim run of 2026-12-21 13:28, on the netlists before
+the VCMA buffer of ``error_amp``) the lift of INP over the bare node at the
+end of P1, divided by VRST minus the level, gives 64.9 fF to 65.4 fF at 0.35
+V to 0.6 V at tt, within 1 % of HORIM. The same ratio at 0.85 V is 51 fF,
+because it divides a lift of 2.6 mV by 50 mV and so carries the constant
+part of the lift. The largest distance of a lift from a straight line
+through the five levels is 0.14 mV to 0.25 mV, depending on the corner.
 
 The reference plates move between VRST and VREF once a period, and VREF
 supplies their charge, a current that grows as the level falls. The bias
