@@ -16,14 +16,7 @@ root=$(cd "$(dirname "$0")/../../.." && pwd)
 work=$root/build/detect_rev3/${tag}_${bench}_${corner}
 rm -rf "$work"; mkdir -p "$work"
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$work/"
-case $corner in
-  tt)      mos=tt; cap=cap_typ; res=res_typ; temp=27 ;;
-  ss_cold) mos=ss; cap=cap_wcs; res=res_wcs; temp=-40 ;;
-  ss_hot)  mos=ss; cap=cap_wcs; res=res_wcs; temp=125 ;;
-  ff_cold) mos=ff; cap=cap_bcs; res=res_wcs; temp=-40 ;;
-  ff_hot)  mos=ff; cap=cap_bcs; res=res_bcs; temp=125 ;;
-  *) echo "run.sh: unknown corner $corner"; exit 1 ;;
-esac
+. "$root/studies/corner.sh"
 {
   head -n 1 "$deck"
   echo ".lib cornerMOSlv.lib mos_$mos"
