@@ -600,6 +600,16 @@ impl CornerPrediction {
     }
 }
 
+/// The larger of the reset currents at the two ends of the input range; a
+/// NaN at either end is kept, so that the check on it misses.
+pub fn worst_reset(low: f64, high: f64) -> f64 {
+    if low.is_nan() || high.is_nan() {
+        f64::NAN
+    } else {
+        low.max(high)
+    }
+}
+
 /// The miss when the X resets return more current into VCMA than share_max
 /// of the VCMA buffer's tail current; a NaN is a miss.
 pub fn reset_miss(corner: &str, reset: f64, vcma_current: f64, share_max: f64) -> Option<String> {
@@ -1038,6 +1048,16 @@ mod tests {
         assert!(miss.contains("5.10 uA") && miss.contains("0.51"), "{}", miss);
         assert!(reset_miss("tt", f64::NAN, 10e-6, 0.5).is_some());
         assert!(reset_miss("tt", 1e-6, 0.0, 0.5).is_some());
+    }
+
+    #[test]
+    fn the_worst_reset_is_the_larger_end_in_either_order_and_a_nan_is_kept() {
+        assert_eq!(worst_reset(1e-6, 5.1e-6), 5.1e-6);
+        assert_eq!(worst_reset(5.1e-6, 1e-6), 5.1e-6);
+        assert!(worst_reset(f64::NAN, 1e-6).is_nan());
+        assert!(worst_reset(1e-6, f64::NAN).is_nan());
+        assert!(reset_miss("tt", worst_reset(1e-6, 5.1e-6), 10e-6, 0.5).is_some());
+        assert!(reset_miss("tt", worst_reset(5.1e-6, 1e-6), 10e-6, 0.5).is_some());
     }
 
     #[test]

@@ -273,7 +273,7 @@ fn x_cm_report(options: &Options, tables: &cm_adjust::Tables, amplifier: &error_
         // the resets return the sharing's charge into VCMA, which sinks it
         // only through the replica pair device
         let rest = error_amp::analyse(amplifier, &targets, tables, b, 0.0)?;
-        let reset = if r.reset_low.is_nan() || r.reset_high.is_nan() { f64::NAN } else { r.reset_low.max(r.reset_high) };
+        let reset = error_amp::worst_reset(r.reset_low, r.reset_high);
         let share = reset / rest.vcma_current;
         missed.extend(error_amp::reset_miss(&b.corner.name, reset, rest.vcma_current, share_max));
         text.push_str(&format!("  {:<8} {:<12} {:<12} {:<5.2} {:<15.2} {:<15.2} {:.2}\n", b.corner.name, cells[0], cells[1], 1e6 * r.reset_low, 1e6 * r.reset_high, 1e6 * rest.vcma_current, share));
