@@ -80,11 +80,20 @@ xinn  INN   RC TC PKG VRST LOW E chargenode
 * The path
 * ----------------------------------------------------------------------------
 
-xb    VDD 0 EN IBEA IBDET IBDAC IBOUT bias
-xdet  VDD 0 INP INN VREF VRST VCMA PR PT P1 IBDET XP XN detect
-xea   VDD 0 EN XP XN OUTP OUTN VCMA IBEA error_amp
-xth   VDD 0 P2 OUTP OUTN HOLDP HOLDN track_hold
-xcm   VDD 0 HOLDP HOLDN VFF SWN0 SWN1 SWN2 SWN3 SWN4 SWN5 IBDAC IBOUT cm_adjust
+* Each cell takes VDD through a meter of its own, and detect takes VREF and
+* VRST through meters, so that the supply of each cell is printed.
+vmb   VDD VDDB  0
+vmdet VDD VDDD  0
+vmea  VDD VDDE  0
+vmth  VDD VDDT  0
+vmcm  VDD VDDM  0
+vmref VREF VREFD 0
+vmrst VRST VRSTD 0
+xb    VDDB 0 EN IBEA IBDET IBDAC IBOUT bias
+xdet  VDDD 0 INP INN VREFD VRSTD VCMA PR PT P1 IBDET XP XN detect
+xea   VDDE 0 EN XP XN OUTP OUTN VCMA IBEA error_amp
+xth   VDDT 0 P2 OUTP OUTN HOLDP HOLDN track_hold
+xcm   VDDM 0 HOLDP HOLDN VFF SWN0 SWN1 SWN2 SWN3 SWN4 SWN5 IBDAC IBOUT cm_adjust
 cff   VFF   0 50f
 
 * DAC switch lines from the code, 63 in the run: bit b of code c is
@@ -165,6 +174,40 @@ else
   echo Error: VFF, X CM or VCMA was not measured
   quit 1
 end
+* VDD current of the path at code 63, averaged over the 16 samples (128 ns)
+* before e steps, as the plan defines the supply current; each cell's share,
+* and the current that detect draws from VREF and from VRST (negative where
+* it returns current), which the figure does not count
+meas tran path_supply avg i(vvdd) from=872.35n to=1000.35n
+meas tran bias_supply avg i(vmb) from=872.35n to=1000.35n
+meas tran detect_supply avg i(vmdet) from=872.35n to=1000.35n
+meas tran ea_supply avg i(vmea) from=872.35n to=1000.35n
+meas tran th_supply avg i(vmth) from=872.35n to=1000.35n
+meas tran cm_supply avg i(vmcm) from=872.35n to=1000.35n
+meas tran ref_draw avg i(vmref) from=872.35n to=1000.35n
+meas tran rst_draw avg i(vmrst) from=872.35n to=1000.35n
+if length(path_supply) + length(bias_supply) + length(detect_supply) + length(ea_supply) + length(th_supply) + length(cm_supply) + length(ref_draw) + length(rst_draw) = 8
+else
+  echo Error: a supply current was not measured
+  quit 1
+end
+let path_supply_ua = -1e6 * path_supply
+let bias_supply_ua = 1e6 * bias_supply
+let detect_supply_ua = 1e6 * detect_supply
+let ea_supply_ua = 1e6 * ea_supply
+let th_supply_ua = 1e6 * th_supply
+let cm_supply_ua = 1e6 * cm_supply
+let vref_draw_ua = 1e6 * ref_draw
+let vrst_draw_ua = 1e6 * rst_draw
+print path_supply_ua
+print bias_supply_ua
+print detect_supply_ua
+print ea_supply_ua
+print th_supply_ua
+print cm_supply_ua
+print vref_draw_ua
+print vrst_draw_ua
+
 let xd_zero_mv = 1000 * xsum_z / 4
 print xd_zero_mv
 print xcm_hold_v

@@ -651,13 +651,15 @@ listed in the following table, most serious first.
      - The NMOS mirror outputs of the bias run 24 % to 37 % high (DIBL at
        0.6 V to 0.9 V against 0.26 V on MN1); with the real bias Gm(0) at
        tt is 19 % above HORIM's prediction.
-     - Open (horim:cm_adjust:bias); IBEA is now read at its own drain by
-       HORIM.
+     - IBEA is read at its own drain by HORIM, and IBDAC and IBOUT are
+       sized at theirs (F11); the outputs still scale with the core
+       (horim:cm_adjust:bias).
    * - F7
      - error_amp draws 29.4 uA at tt and 47.8 uA at ff_hot against 24 uA
        and 35 uA; with cm_adjust at code 63 and the plan's detect line the
        block comes to about 332 uA at ff_hot, over the 300 uA target.
-     - Open (horim:review:supply_budget).
+     - Open (horim:review:supply_budget); the block's supply row is met
+       (F11).
    * - F8
      - bias_start timed a bias that never started (47 ns) and ea_ac took
        the magnitude of the gain, so neither could fail on a dead bias or a
@@ -673,6 +675,10 @@ listed in the following table, most serious first.
        into VCMA, whose replica sits behind several hundred kOhm; VCMA and
        X climbed for 400 ns to 600 ns until the tail left saturation.
      - VCMA buffer (F3); the rows path_* of cm_path.
+   * - F11
+     - With the VCMA buffer the block drew 364.7 uA at ff_hot against
+       350 uA; IBDAC ran 2.4 times its nominal there.
+     - Bias outputs sized at their drains; cm_path row path_supply_ua.
 
 10. Revision 3 of the detector
 ==============================

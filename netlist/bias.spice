@@ -22,6 +22,6 @@ XMPD3 SU EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 * outputs
 XMO1 IBEA NX VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
 XMO2 IBDET NX VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
-XMO3 IBDAC NB VSS VSS sg13_lv_nmos w=3.5u l=0.5u ng=7
-XMO4 IBOUT NB VSS VSS sg13_lv_nmos w=3u l=0.5u ng=6
+XMO3 IBDAC NB VSS VSS sg13_lv_nmos w=2.5u l=0.5u ng=5
+XMO4 IBOUT NB VSS VSS sg13_lv_nmos w=2.5u l=0.5u ng=5
 .ends bias

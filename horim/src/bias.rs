@@ -100,6 +100,46 @@ pub fn read_targets(path: &Path) -> Result<Targets, Error> {
 }
 
 // ---------------------------------------------------------------------------
+// Loads of the NMOS outputs
+// ---------------------------------------------------------------------------
+
+/// The PMOS diodes in cm_adjust that IBDAC and IBOUT run from: the DAC
+/// reference units and the bias device of the I0 source. Each output's
+/// drain sits one VSG of its diode below VDD, far above MN1's VDS, so the
+/// outputs are sized and read at that drain rather than by finger ratio.
+#[derive(Clone, Debug)]
+pub struct OutputLoad {
+    pub dac: Device,
+    pub vff: Device,
+}
+
+/// VSG of a PMOS diode at `current`
+fn pmos_diode_vsg(tables: &Tables, corner: &Corner, diode: &Device, current: f64) -> Result<f64, Error> {
+    let slice = tables.slice(PMOS, corner, diode.w / diode.ng as f64, diode.l)?;
+    diode_vgs(&slice, diode.ng, current, 0.0)
+}
+
+/// Fingers of an NMOS output for `target` at `per_finger`, at least one
+fn output_fingers(target: f64, per_finger: f64) -> Result<u32, Error> {
+    if !(target > 0.0 && per_finger > 0.0) {
+        return Err(format!("bias: an output of {:.3e} A at {:.3e} A a finger has no finger count", target, per_finger).into());
+    }
+    Ok(((target / per_finger).round() as u32).max(1))
+}
+
+/// Current of an NMOS output of `fingers` at MN1's VGS into `diode`, with
+/// its drain one VSG of the diode below VDD, and that drain
+fn output_at_drain(tables: &Tables, corner: &Corner, nmos: &crate::table::Slice, vgs1: f64, fingers: u32, diode: &Device) -> Result<(f64, f64), Error> {
+    let mut drain = 0.6;
+    let mut current = 0.0;
+    for _ in 0..20 {
+        current = nmos.at(vgs1, drain, 0.0)?.id * fingers as f64;
+        drain = VDD - pmos_diode_vsg(tables, corner, diode, current)?;
+    }
+    Ok((current, drain))
+}
+
+// ---------------------------------------------------------------------------
 // Sizes
 // ---------------------------------------------------------------------------
 
@@ -117,16 +157,6 @@ pub struct BiasSizes {
     pub dac: Device,
     pub vff: Device,
     pub startup: Startup,
-}
-
-impl BiasSizes {
-    /// Output currents at tt 27 C, by port, from the finger ratios
-    pub fn nominal_outputs(&self) -> [(&'static str, f64); 4] {
-        let unit = self.current_ua;
-        let pmos = |d: &Device| unit * d.ng as f64 / self.mp.ng as f64;
-        let nmos = |d: &Device| unit * d.ng as f64 / self.mn1.ng as f64;
-        [("IBEA", pmos(&self.error_amp)), ("IBDET", pmos(&self.detect)), ("IBDAC", nmos(&self.dac)), ("IBOUT", nmos(&self.vff))]
-    }
 }
 
 /// VGS of a diode-connected device of `fingers` at `current`
@@ -165,8 +195,9 @@ fn loop_error(tables: &Tables, corner: &Corner, targets: &CoreTargets, current: 
     Ok(point.vgs1 - point.vgs2 - point.source)
 }
 
-/// RB for the unit current at tt 27 C, and its rppd length
-pub fn size(targets: &Targets, tables: &Tables) -> Result<BiasSizes, Error> {
+/// RB for the unit current at tt 27 C, and its rppd length; the NMOS
+/// outputs carry their currents at the drains that `load` sets
+pub fn size(targets: &Targets, tables: &Tables, load: &OutputLoad) -> Result<BiasSizes, Error> {
     let corner = nominal();
     let core = &targets.core;
     let current = core.current_ua * 1e-6;
@@ -185,7 +216,12 @@ pub fn size(targets: &Targets, tables: &Tables) -> Result<BiasSizes, Error> {
     let resistor = crate::cm_adjust::Resistor { w: core.rb_width, l: length };
     let rb_ohm = tables.resistance(&corner, resistor.w, resistor.l)?;
 
-    let share = |ua: f64| ((ua / core.current_ua * core.nmos.fingers as f64).round() as u32).max(1);
+    let point = core_point(tables, &corner, core, current, rb)?;
+    let nmos = tables.slice(NMOS, &corner, core.nmos.finger_width, core.nmos.l)?;
+    let share = |ua: f64, diode: &Device| -> Result<u32, Error> {
+        let drain = VDD - pmos_diode_vsg(tables, &corner, diode, ua * 1e-6)?;
+        output_fingers(ua * 1e-6, nmos.at(point.vgs1, drain, 0.0)?.id)
+    };
     let copy = |ua: f64| ((ua / core.current_ua * core.pmos.fingers as f64).round() as u32).max(1);
     let sizes = BiasSizes {
         mn1: core.nmos.device(core.nmos.fingers),
@@ -196,8 +232,8 @@ pub fn size(targets: &Targets, tables: &Tables) -> Result<BiasSizes, Error> {
         current_ua: core.current_ua,
         error_amp: core.pmos.device(copy(targets.outputs.error_amp_ua)),
         detect: core.pmos.device(copy(targets.outputs.detect_ua)),
-        dac: core.nmos.device(share(targets.outputs.dac_ua)),
-        vff: core.nmos.device(share(targets.outputs.vff_ua)),
+        dac: core.nmos.device(share(targets.outputs.dac_ua, &load.dac)?),
+        vff: core.nmos.device(share(targets.outputs.vff_ua, &load.vff)?),
         startup: targets.startup.clone(),
     };
     for (name, device) in [("MN1", &sizes.mn1), ("MN2", &sizes.mn2), ("MP", &sizes.mp), ("IBEA mirror", &sizes.error_amp), ("IBDET mirror", &sizes.detect), ("IBDAC mirror", &sizes.dac), ("IBOUT mirror", &sizes.vff)] {
@@ -219,6 +255,11 @@ pub struct CornerBias {
     pub error_amp_current: f64,
     /// current into detect's IBIAS, read at its diode the same way
     pub detect_current: f64,
+    /// IBDAC and IBOUT, each read at its drain in cm_adjust, and those drains
+    pub dac_current: f64,
+    pub vff_current: f64,
+    pub dac_drain: f64,
+    pub vff_drain: f64,
     pub vgs1: f64,
     pub vsg: f64,
     /// MN2's VDS above its VDsat
@@ -226,8 +267,8 @@ pub struct CornerBias {
 }
 
 /// The unit current at one corner: the root of the loop equation with that
-/// corner's tables and RB.
-pub fn at_corner(sizes: &BiasSizes, targets: &Targets, tables: &Tables, corner: &Corner) -> Result<CornerBias, Error> {
+/// corner's tables and RB, and the outputs at their drains.
+pub fn at_corner(sizes: &BiasSizes, targets: &Targets, tables: &Tables, corner: &Corner, load: &OutputLoad) -> Result<CornerBias, Error> {
     let core = &targets.core;
     let rb = tables.resistance(corner, sizes.rb.w, sizes.rb.l)?;
     let (mut low, mut high) = (0.9e-6, (0.6 / rb).min(40e-6));
@@ -253,7 +294,22 @@ pub fn at_corner(sizes: &BiasSizes, targets: &Targets, tables: &Tables, corner: 
     let pmos = tables.slice(PMOS, corner, core.pmos.finger_width, core.pmos.l)?;
     let error_amp_current = pmos.at(vsg, VDD - EA_DIODE, 0.0)?.id * sizes.error_amp.ng as f64;
     let detect_current = pmos.at(vsg, VDD - DETECT_DIODE, 0.0)?.id * sizes.detect.ng as f64;
-    Ok(CornerBias { corner: corner.clone(), rb, current, error_amp_current, detect_current, vgs1, vsg, mn2_margin: vds2 - vdsat })
+    let (dac_current, dac_drain) = output_at_drain(tables, corner, &nmos, vgs1, sizes.dac.ng, &load.dac)?;
+    let (vff_current, vff_drain) = output_at_drain(tables, corner, &nmos, vgs1, sizes.vff.ng, &load.vff)?;
+    Ok(CornerBias {
+        corner: corner.clone(),
+        rb,
+        current,
+        error_amp_current,
+        detect_current,
+        dac_current,
+        vff_current,
+        dac_drain,
+        vff_drain,
+        vgs1,
+        vsg,
+        mn2_margin: vds2 - vdsat,
+    })
 }
 
 pub fn judge(bias: &CornerBias, limits: &Limits) -> Result<(), Error> {
@@ -275,16 +331,25 @@ pub fn report(sizes: &BiasSizes, corners: &[CornerBias]) -> String {
         text.push_str(&format!("  {:<15} w={}u l={}u ng={}\n", name, d.w, d.l, d.ng));
     }
     text.push_str(&format!("  RB              rppd w={}u l={}u, {:.1} Ohm\n", sizes.rb.w, sizes.rb.l, sizes.rb_ohm));
-    text.push_str("  outputs at tt 27 C:");
-    for (port, ua) in sizes.nominal_outputs() {
-        text.push_str(&format!(" {} {:.2} uA", port, ua));
-    }
-    text.push_str("\n\nbias per corner\n  corner   RB Ohm   unit uA  factor  VGS1 V  VSG V   MN2 margin mV\n");
+    text.push_str("\nbias per corner (outputs read at their drains: IBEA 0.3 V, IBDET 0.45 V, IBDAC and IBOUT one VSG of their diodes in cm_adjust below VDD)\n");
+    text.push_str("  corner   RB Ohm   unit uA  factor  VGS1 V  VSG V   MN2 margin mV  IBEA uA  IBDET uA  IBDAC uA (drain V)  IBOUT uA (drain V)\n");
     let tt = corners.iter().find(|c| c.corner.name == "tt").map_or(sizes.current_ua * 1e-6, |c| c.current);
     for c in corners {
         text.push_str(&format!(
-            "  {:<8} {:<8.0} {:<8.3} {:<7.3} {:<7.3} {:<7.3} {:.0}\n",
-            c.corner.name, c.rb, 1e6 * c.current, c.current / tt, c.vgs1, c.vsg, 1e3 * c.mn2_margin
+            "  {:<8} {:<8.0} {:<8.3} {:<7.3} {:<7.3} {:<7.3} {:<14.0} {:<8.2} {:<9.2} {:<5.2} ({:.3})       {:<5.2} ({:.3})\n",
+            c.corner.name,
+            c.rb,
+            1e6 * c.current,
+            c.current / tt,
+            c.vgs1,
+            c.vsg,
+            1e3 * c.mn2_margin,
+            1e6 * c.error_amp_current,
+            1e6 * c.detect_current,
+            1e6 * c.dac_current,
+            c.dac_drain,
+            1e6 * c.vff_current,
+            c.vff_drain
         ));
     }
     text
@@ -344,7 +409,20 @@ mod tests {
     use super::*;
 
     fn bias(margin: f64) -> CornerBias {
-        CornerBias { corner: nominal(), rb: 30e3, current: 2e-6, error_amp_current: 2e-6, detect_current: 2e-6, vgs1: 0.4, vsg: 0.5, mn2_margin: margin }
+        CornerBias {
+            corner: nominal(),
+            rb: 30e3,
+            current: 2e-6,
+            error_amp_current: 2e-6,
+            detect_current: 2e-6,
+            dac_current: 2.8e-6,
+            vff_current: 2.5e-6,
+            dac_drain: 0.7,
+            vff_drain: 0.6,
+            vgs1: 0.4,
+            vsg: 0.5,
+            mn2_margin: margin,
+        }
     }
 
     #[test]
@@ -368,7 +446,19 @@ mod tests {
     }
 
     #[test]
-    fn output_currents_follow_the_finger_ratios() {
+    fn an_output_takes_the_nearest_finger_count_at_its_drain() {
+        // 2.8 uA at 0.55 uA a finger is 5.09 fingers, at 0.62 uA 4.52
+        assert_eq!(output_fingers(2.8e-6, 0.55e-6).unwrap(), 5);
+        assert_eq!(output_fingers(2.8e-6, 0.62e-6).unwrap(), 5);
+        assert_eq!(output_fingers(2.8e-6, 0.623e-6).unwrap(), 4);
+        assert_eq!(output_fingers(0.1e-6, 0.55e-6).unwrap(), 1);
+        assert!(output_fingers(2.8e-6, 0.0).is_err());
+        assert!(output_fingers(2.8e-6, f64::NAN).is_err());
+        assert!(output_fingers(-1e-6, 0.5e-6).is_err());
+    }
+
+    #[test]
+    fn the_netlist_carries_the_sized_outputs() {
         let unit = Unit { finger_width: 0.5, l: 1.0, fingers: 10 };
         let gate = Gate { n: unit.device(1), p: unit.device(2) };
         let sizes = BiasSizes {
@@ -384,14 +474,9 @@ mod tests {
             vff: unit.device(13),
             startup: Startup { pullup: unit.device(1), sense: unit.device(1), kick: unit.device(1), switch: unit.device(1), inverter: gate },
         };
-        let outputs = sizes.nominal_outputs();
-        assert!((outputs[0].1 - 1.0).abs() < 1e-9);
-        assert!((outputs[1].1 - 2.0).abs() < 1e-9);
-        assert_eq!(outputs[2].0, "IBDAC");
-        assert!((outputs[2].1 - 2.8).abs() < 1e-9);
-        assert!((outputs[3].1 - 2.6).abs() < 1e-9);
         let text = netlist(&sizes);
         assert!(text.contains("XMO3 IBDAC NB VSS VSS sg13_lv_nmos w=7u l=1u ng=14"));
+        assert!(text.contains("XMO4 IBOUT NB VSS VSS sg13_lv_nmos w=6.5u l=1u ng=13"));
         assert!(text.contains("XMN2 NX NB NR VSS sg13_lv_nmos w=20u l=1u ng=40"));
         assert!(text.lines().next().unwrap().contains("horim netlist"));
     }

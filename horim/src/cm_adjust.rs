@@ -249,6 +249,15 @@ pub fn size(targets: &Targets, dac: &DacTargets, unit: &DacUnitSizes, tables: &T
     })
 }
 
+/// The diodes that the bias outputs run from: IBDAC into the reference
+/// units of the DAC (each a unit source as a diode) and IBOUT into the bias
+/// device of the I0 source
+pub fn bias_load(sizes: &CmAdjustSizes, unit: &DacUnitSizes) -> crate::bias::OutputLoad {
+    let ng = sizes.reference_units * unit.source.ng;
+    let finger = unit.source.w / unit.source.ng as f64;
+    crate::bias::OutputLoad { dac: device(finger, unit.source.l, ng), vff: sizes.source_bias.clone() }
+}
+
 /// Gate level of the input CM replica: M1's size as a diode with its source
 /// and bulk at `source_level`.
 fn replica_gate(slice: &Slice, pair: &Device, current: f64, source_level: f64) -> Result<f64, Error> {

@@ -19,6 +19,7 @@ pub mod post;
 pub mod size;
 pub mod sizes;
 pub mod spice;
+pub mod supply;
 pub mod sweep;
 pub mod table;
 pub mod table_check;

@@ -5,7 +5,7 @@
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-use horim::{bias, check, cm_adjust, compose, design, detect, device, error_amp, netlist, placement, size, sizes, spice, sweep, table_check, tile, Error};
+use horim::{bias, check, cm_adjust, compose, design, detect, device, error_amp, netlist, placement, size, sizes, spice, supply, sweep, table_check, tile, Error};
 
 const USAGE: &str = "usage:
   horim tables [--grid FILE] [--out DIR] [--jobs N]
@@ -112,12 +112,13 @@ fn run(args: &[String]) -> Result<String, Error> {
                 cm_adjust::judge(prediction, &stage_targets.limits, targets.unit.out_max).map_err(|e| Error::from(format!("{}\n{}", report, e)))?;
             }
 
-            let (bias_sizes, amplifier, amplifier_report) = amplifier(&options, &corners, &stage_tables)?;
+            let load = cm_adjust::bias_load(&stage, &dac_unit);
+            let (bias_sizes, amplifier, amplifier_report) = amplifier(&options, &corners, &stage_tables, &load)?;
             report.push_str(&format!("\n\n{}", amplifier_report));
 
             let detect_targets = detect::read_targets(&options.detect)?;
             let detect_tables = detect::Tables::load(&options.tables, &corners)?;
-            let (bias_corners, amplifier_corners) = amplifier_predictions(&options, &corners, &stage_tables, &bias_sizes, &amplifier)?;
+            let (bias_corners, amplifier_corners) = amplifier_predictions(&options, &corners, &stage_tables, &bias_sizes, &amplifier, &load)?;
             let loads: Vec<detect::Load> = bias_corners
                 .iter()
                 .zip(&amplifier_corners)
@@ -128,6 +129,23 @@ fn run(args: &[String]) -> Result<String, Error> {
             let summaries: Vec<detect::Summary> = sizing.results.iter().map(|r| detect::Summary::of(r, &detect_targets)).collect();
             detect::judge(&summaries, &detect_targets).map_err(|e| Error::from(format!("{}\n{}", detect_report, e)))?;
             detect_report.push_str(&x_cm_report(&options, &stage_tables, &amplifier, &bias_corners, &sizing)?);
+
+            // the block at code 63: cm_adjust's tail from its prediction at
+            // the nominal IBDAC, scaled to the bias's IBDAC at each corner
+            let i0_ratio = stage.source.ng as f64 / stage.source_bias.ng as f64;
+            let mut supplies = Vec::new();
+            for (((b, a), r), p) in bias_corners.iter().zip(&amplifier_corners).zip(&sizing.results).zip(&predictions) {
+                let tail = p.codes.last().ok_or_else(|| Error::from("cm_adjust prediction without codes"))?.tail;
+                let cm = supply::cm_adjust_current(b.dac_current, b.vff_current, tail / (1e-6 * stage.ibdac_ua), i0_ratio);
+                supplies.push(supply::BlockSupply {
+                    corner: b.corner.name.clone(),
+                    cells: vec![("bias", 2.0 * b.current), ("detect", 1e-6 * r.budget.total()), ("error_amp", a.rest.supply), ("cm_adjust", cm)],
+                });
+            }
+            if supplies.len() != corners.len() {
+                return Err(format!("block supply: {} of {} corners predicted", supplies.len(), corners.len()).into());
+            }
+            report.push_str(&supply::report(&supplies, supply::read_limit(&options.limits)?));
 
             let generator = format!("written by `horim size` from {}, {} and {}", options.design.display(), options.cm_adjust.display(), options.tables.display());
             let sizes = sizes::Sizes { generator, dac_unit, cm_adjust: stage, detect: sizing.sizes.clone(), bias: bias_sizes, error_amp: amplifier };
@@ -149,7 +167,8 @@ fn run(args: &[String]) -> Result<String, Error> {
             let tables = cm_adjust::Tables::load(&options.tables, &corners)?;
             let predictions = corners.iter().map(|c| cm_adjust::predict(&sizes.cm_adjust, &targets, &sizes.dac_unit, &tables, c)).collect::<Result<Vec<_>, _>>()?;
             let generator = format!("written by `horim predict` from {} and {}", options.sizes.display(), options.tables.display());
-            let (_, amplifier_predictions) = amplifier_predictions(&options, &corners, &tables, &sizes.bias, &sizes.error_amp)?;
+            let load = cm_adjust::bias_load(&sizes.cm_adjust, &sizes.dac_unit);
+            let (_, amplifier_predictions) = amplifier_predictions(&options, &corners, &tables, &sizes.bias, &sizes.error_amp, &load)?;
             let out = options.out.unwrap_or_else(|| PathBuf::from("build/horim"));
             let rows = error_amp::predictions_rows(&amplifier_predictions);
             write(&out.join("predictions.csv"), &(cm_adjust::predictions_csv(&sizes.cm_adjust, &predictions, &generator) + &rows))?;
@@ -225,13 +244,13 @@ fn run(args: &[String]) -> Result<String, Error> {
 }
 
 /// The bias and the amplifier: sized at tt, judged at every corner
-fn amplifier(options: &Options, corners: &[device::Corner], tables: &cm_adjust::Tables) -> Result<(bias::BiasSizes, error_amp::ErrorAmpSizes, String), Error> {
+fn amplifier(options: &Options, corners: &[device::Corner], tables: &cm_adjust::Tables, load: &bias::OutputLoad) -> Result<(bias::BiasSizes, error_amp::ErrorAmpSizes, String), Error> {
     let bias_targets = bias::read_targets(&options.bias)?;
     let targets = error_amp::read_targets(&options.error_amp)?;
-    let bias_sizes = bias::size(&bias_targets, tables)?;
-    let nominal = bias::at_corner(&bias_sizes, &bias_targets, tables, &device::nominal())?;
+    let bias_sizes = bias::size(&bias_targets, tables, load)?;
+    let nominal = bias::at_corner(&bias_sizes, &bias_targets, tables, &device::nominal(), load)?;
     let sizes = error_amp::size(&targets, tables, &nominal)?;
-    let (bias_corners, predictions) = amplifier_predictions(options, corners, tables, &bias_sizes, &sizes)?;
+    let (bias_corners, predictions) = amplifier_predictions(options, corners, tables, &bias_sizes, &sizes, load)?;
     let report = format!("{}\n{}", bias::report(&bias_sizes, &bias_corners), error_amp::report(&sizes, &predictions));
     for c in &bias_corners {
         bias::judge(c, &bias_targets.limits).map_err(|e| Error::from(format!("{}\n{}", report, e)))?;
@@ -290,6 +309,7 @@ fn amplifier_predictions(
     tables: &cm_adjust::Tables,
     bias_sizes: &bias::BiasSizes,
     sizes: &error_amp::ErrorAmpSizes,
+    load: &bias::OutputLoad,
 ) -> Result<(Vec<bias::CornerBias>, Vec<error_amp::CornerPrediction>), Error> {
     let bias_targets = bias::read_targets(&options.bias)?;
     let targets = error_amp::read_targets(&options.error_amp)?;
@@ -299,7 +319,7 @@ fn amplifier_predictions(
     let mut bias_corners = Vec::new();
     let mut predictions = Vec::new();
     for corner in corners {
-        let at = bias::at_corner(bias_sizes, &bias_targets, tables, corner)?;
+        let at = bias::at_corner(bias_sizes, &bias_targets, tables, corner, load)?;
         predictions.push(error_amp::predict(sizes, &targets, tables, &at, &pmos, nmos_vt)?);
         bias_corners.push(at);
     }

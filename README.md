@@ -23,9 +23,9 @@ rows on the schematic by the benches charge_load, detect_sweep, cm_diff and
 detect_offset on floating charge nodes; it is not laid out yet
 (doc/detect.rst). The bench cm_path runs the assembled path (bias, detect,
 error_amp, track_hold and the extracted cm_adjust) for 1.2 us from enable
-and holds its in-circuit gain, the sign of the VFF change and the Gm of
-every code at the X CM that the run ends with (doc/error_amp.rst,
-Section 6). Schematics come from `horim netlist`. The
+and holds its in-circuit gain, the sign of the VFF change, the Gm of
+every code at the X CM that the run ends with and the VDD current at
+code 63 (doc/error_amp.rst, Section 6). Schematics come from `horim netlist`. The
 last line of `signoff run` is SIGNOFF OPEN, not SIGNOFF PASS: what is not
 built or not met yet is listed in signoff/pending.
 
