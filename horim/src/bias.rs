@@ -136,6 +136,9 @@ fn output_at_drain(tables: &Tables, corner: &Corner, nmos: &crate::table::Slice,
         current = nmos.at(vgs1, drain, 0.0)?.id * fingers as f64;
         drain = VDD - pmos_diode_vsg(tables, corner, diode, current)?;
     }
+    if !(current > 0.0 && drain > 0.0 && drain < VDD) {
+        return Err(format!("bias at {}: an NMOS output of {} fingers has no operating point into its diode ({:.3e} A, drain {:.3} V)", corner.name, fingers, current, drain).into());
+    }
     Ok((current, drain))
 }
 
